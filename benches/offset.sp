@@ -1,0 +1,21 @@
+* offset: zero input, output read 8 us after the ramp
+* ============================================================================
+* offset.sp  -  untrimmed differential output offset
+* ============================================================================
+
+.include $ROOT/spice/ladder.sp
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/idle.sp
+
+* inputs at the common mode through 500 ohm
+rip   vcms inp  500
+rin   vcms inn  500
+
+.options method=gear reltol=1e-4 num_threads=1
+.save v(outp) v(outn) v(xl.p1)
+.control
+tran 5n 10.1u 0 5n uic
+wrdata offset.txt v(outp)-v(outn) v(xl.p1)
+shell python3 $ROOT/benches/cpu_time.py
+.endc
+.end

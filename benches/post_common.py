@@ -1,0 +1,48 @@
+# ============================================================================
+# post_common.py  -  shared steps of the bench post scripts
+# ============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+CPU_LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)$")
+
+
+def run_dir() -> Path:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def cpu_seconds(folder: Path) -> float:
+    """CPU time that the deck printed into the run's log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log} is missing")
+    times = [float(m.group(1)) for line in log.read_text().splitlines()
+             if (m := CPU_LINE.match(line.strip()))]
+    if not times:
+        raise measure.MeasureError(f"{log} has no CPU time")
+    return times[-1]
+
+
+def report(figures: dict[str, float]) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(body) -> int:
+    try:
+        report(body(run_dir()))
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

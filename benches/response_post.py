@@ -1,0 +1,45 @@
+# ============================================================================
+# response_post.py  -  gain error and attenuation from clock-rate samples
+# ============================================================================
+
+import sys
+
+import numpy as np
+
+from post_common import main, measure, cpu_seconds
+from model import ldi
+
+F_CLOCK  = 4e6
+START    = 22e-6
+SAMPLES  = 40
+CYCLES   = {"100k": 1, "600k": 6}
+SIM_US   = 32.0
+
+
+def figures(folder):
+    data = measure.read_wrdata(folder / "response.txt", 3)
+    time, out, source, phase1 = data.T
+    level = 0.5 * (phase1.max() + phase1.min())
+    ends = measure.window(measure.crossings(time, phase1, level, rising=False), START, SAMPLES)
+    return response_figures(measure.sample(time, out, ends), measure.sample(time, source, ends),
+                            cpu_seconds(folder))
+
+
+def response_figures(out, source, cpu):
+    gains = {}
+    for name, cycles in CYCLES.items():
+        input_amp = abs(measure.tone(source, cycles))
+        if input_amp == 0.0:
+            raise measure.MeasureError(f"no {name} tone at the input")
+        gains[name] = 20.0 * np.log10(abs(measure.tone(out, cycles)) / input_amp)
+    ideal = ldi.gain_db(ldi.design(), [100e3])[0]
+    return {
+        "gain_100k_db": gains["100k"],
+        "gain_err_100k_db": gains["100k"] - ideal,
+        "atten_600k_db": gains["100k"] - gains["600k"],
+        "speed_s_per_us": cpu / SIM_US,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures))

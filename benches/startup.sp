@@ -1,0 +1,33 @@
+* startup: supply ramp with the CMFB capacitors at either rail
+* ============================================================================
+* startup.sp  -  bias and output common mode after the supply ramp
+* ============================================================================
+* Two runs of 10 us: the CMFB control nodes start at 0 V, then at the final
+* supply. Everything else starts discharged.
+
+.include $ROOT/spice/ladder.sp
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/idle.sp
+
+.param cmc_share = 0
+
+vip   inp  vcm   0
+vin   inn  vcm   0
+
+.ic v(xl.cm1)={cmc_share * vdd} v(xl.cm2)={cmc_share * vdd} v(xl.cm3)={cmc_share * vdd}
+
+.options method=gear reltol=1e-4 num_threads=1
+.save v(xl.vbp) v(xl.vbpc) v(xl.vbnc) v(xl.vbn) v(xl.vcmi) v(vcm) v(xl.p1)
++ v(xl.v1p) v(xl.v1n) v(xl.v2p) v(xl.v2n) v(outp) v(outn)
+.control
+tran 5n 10u 0 5n uic
+wrdata startup_low.txt v(xl.p1) v(xl.vbp) v(xl.vbpc) v(xl.vbnc) v(xl.vbn) v(xl.vcmi)
++ v(vcm) (v(xl.v1p)+v(xl.v1n))/2 (v(xl.v2p)+v(xl.v2n))/2 (v(outp)+v(outn))/2
+alterparam cmc_share = 1
+reset
+tran 5n 10u 0 5n uic
+wrdata startup_high.txt v(xl.p1) v(xl.vbp) v(xl.vbpc) v(xl.vbnc) v(xl.vbn) v(xl.vcmi)
++ v(vcm) (v(xl.v1p)+v(xl.v1n))/2 (v(xl.v2p)+v(xl.v2n))/2 (v(outp)+v(outn))/2
+shell python3 $ROOT/benches/cpu_time.py
+.endc
+.end

@@ -1,0 +1,44 @@
+* testmode: charge step, hold and read of each integrator
+* ============================================================================
+* testmode.sp  -  held levels with the sequencer in co-simulation
+* ============================================================================
+* One transient runs the test sequence three times, with tsel selecting
+* integrators 1, 2 and 3; the Icarus library can start only once a run.
+* Controls change half a clock away from the rising edges. The test pins
+* start at 0 V and carry the tester's 10 pF and 10 Mohm.
+
+.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/seq_io.sp
+.include $ROOT/benches/fixture.sp
+
+* inputs at the common mode through 500 ohm
+rip   vcms  inp   500
+rin   vcms  inn   500
+
+* tester
+ratp  atp   vss   10meg
+ratn  atn   vss   10meg
+
+* sequencer and its controls
+xseq  clk rst_n test tsel0 tsel1 rst_int step_en hold mux_en msel0 msel1 vdd vss seq_io
+vrstn rsts  vss   pwl(0 0 2.625u 0 2.626u {vdd})
+vtest tsts  vss   pwl(0 0 6.125u 0 6.126u {vdd} 25.125u {vdd} 25.126u 0
++                      26.125u 0 26.126u {vdd} 45.125u {vdd} 45.126u 0
++                      46.125u 0 46.126u {vdd} 65.125u {vdd} 65.126u 0)
+vts0  ts0s  vss   pwl(0 0 2u {vdd} 25.625u {vdd} 25.626u 0 45.625u 0 45.626u {vdd})
+vts1  ts1s  vss   pwl(0 0 25.625u 0 25.626u {vdd})
+rrstn rsts  rst_n 500
+rtest tsts  test  500
+rts0  ts0s  tsel0 500
+rts1  ts1s  tsel1 500
+
+.options method=gear reltol=1e-4 num_threads=1
+.save v(xl.p1) v(xl.p2) v(xl.p1e) v(xl.p2e) v(step_en) v(test) v(atp) v(atn) v(vrefp) v(vrefn)
+.control
+* bridges see an edge only at an analog time point, so the step stays short
+tran 5n 66u 0 5n uic
+wrdata testmode.txt v(xl.p1) v(xl.p2) v(xl.p1e) v(xl.p2e) v(step_en) v(test)
++ v(atp)-v(atn) v(vrefp)-v(vrefn)
+shell python3 $ROOT/benches/cpu_time.py
+.endc
+.end

@@ -1,0 +1,93 @@
+.. ============================================================================
+.. design_notes.rst  -  design failures met, with cause and fix
+.. ============================================================================
+
+Design notes
+============
+
+Each failure met while designing the first cut is noted below with its
+cause and its fix. Figures are from schematic runs of ``signoff sim`` at
+the corner named.
+
+1 Circuit
+---------
+
+1.1 Termination split missed the ripple
+   Cause: a split of each termination between the present and the previous
+   output, equal for both ends, gave 0.16 dB of ripple at 34.4 dB.
+   Fix: the source termination samples integrator 1's previous output, the
+   load termination integrator 3's present output, and both are scaled in
+   the z-domain fit (0.9718 and 1.0099 of a branch), giving 0.1003 dB and
+   34.32 dB.
+
+1.2 Plain folded cascode short of gain at ss_cold
+   Cause: the LV NMOS cascode's gm ro is only 20 to 40 at 0.2 V across it,
+   so the output resistance stayed low and the gain at the ends of the
+   output range was about 57 dB against 60 dB.
+   Fix: each NMOS cascode has a local gain booster that holds its folding
+   node at vbnc; the least gain over the range is 67 dB at ss_cold.
+
+1.3 Booster input in triode
+   Cause: the booster's sense device sat 50 mV under its tail node.
+   Fix: cascodes of 1 um length and a narrower booster pair raised the
+   booster gain from 11 to 17.
+
+1.4 Slow vcmi at start-up
+   Cause: vcmi came straight from a resistor and replica branch of about
+   60 kohm, and the sampling capacitors gave it a 2 us tail, so start-up
+   took 4.4 us at ss_cold.
+   Fix: a level shift and source follower drive vcmi, and start-up takes
+   1.9 us in the block bench.
+
+1.5 Top-plate switch weak at ff_hot
+   Cause: vcmi rises to 0.75 V at ff_hot, which leaves the NMOS top-plate
+   switch less gate drive than at ss_cold; sized at ss_cold it had 6.7 kohm.
+   Fix: 2.2 um width; the worst case is 4.4 kohm at ff_hot.
+
+1.6 Non-overlap too short at ff and -20 C
+   Cause: the long-channel delay chains are fastest cold, and the first cut
+   gave 3.1 ns of non-overlap there.
+   Fix: 1.4 um chain length; at least 4.1 ns over the corners run.
+
+1.7 Sequencer register set on reset
+   Cause: synthesis re-encoded the state machine with one flip-flop that
+   was set on reset.
+   Fix: the state register keeps its binary encoding, so every flip-flop
+   clears on reset.
+
+2 Benches
+---------
+
+2.1 Subcircuit parameter among the nodes
+   Cause: the branch subcircuit declared its parameter before its supply
+   nodes, and ngspice stopped on every instance.
+   Fix: parameters follow the nodes.
+
+2.2 A 32 us run lost to an unsaved vector
+   Cause: the response deck computed power from v(vdd), which was not in
+   its save list, and the control block stopped before writing its data.
+   Fix: every vector that the control block uses is saved.
+
+2.3 Time step held at the print step
+   Cause: ngspice limits the step to the print step, and a 1 ns print step
+   with a 1 ns limit took 16.5 minutes for 32 us at tt.
+   Fix: print step and step limit of 5 ns in the whole-filter benches.
+
+2.4 Run time printed to standard error
+   Cause: ngspice's rusage prints to standard error, which the run log does
+   not keep.
+   Fix: the deck calls ``benches/cpu_time.py``, which reads the CPU time of
+   the ngspice process from /proc and prints it as a figure.
+
+2.5 Co-simulation edges missed between time points
+   Cause: the bridges see an edge only at an analog time point; with 25 ns
+   steps the outputs arrived 6.8 ns late, and with 100 ns steps the count
+   was wrong.
+   Fix: steps of at most 5 ns in every deck that runs the sequencer.
+
+2.6 Settling read across the switching kick
+   Cause: an integrator's output moves by up to 0.4 mV for a few
+   nanoseconds when the branch switches open at the end of a phase, and a
+   read at the phase edge took that kick for a settling error of 1.7 %.
+   Fix: the settle bench reads each output 3 ns before the early phase
+   falls, at the end of its own phase and of the hold phase.

@@ -1,0 +1,137 @@
+.. ============================================================================
+.. design_review.rst  -  findings of the plan review and their tests
+.. ============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported the faults below, each
+with its failing case. The fixes are in the plan and in the circuit. The last
+column names the test or run that covers each finding; where that run is not
+built yet, the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The stopband ignores LDI warping: the unwarped prototype gives
+       32.7 dB at 600 kHz once sampled, and ratio rounding alone fails the
+       32 dB row.
+     - high
+     - Prototype synthesized for the prewarped edge ratio 2.902 with
+       k = 0.3129, terminations fitted in the z-domain (source termination on
+       the previous output, load termination on the present one, both
+       scaled), feedthrough capacitors drawn within 0.5 %.
+     - ``tests/test_synth.py`` (ripple 0.10 plus or minus 0.02 dB, at least
+       34.0 dB, the unwarped prototype failing, drawn capacitors against the
+       table); response bench at tt.
+   * - 2
+     - At ss_cold, plus and minus 0.30 V per side leaves too little
+       headroom for the stacked output devices, and scaling nodes up would
+       put 1.0 Vppd on integrator 3.
+     - high
+     - No node is scaled up; the passband gain is -6 dB; the OTA range is
+       plus and minus 0.18 V per side with at least 60 dB of gain.
+     - OTA gain over the output range at ss_cold (block bench of ota_fc);
+       thd bench at ss_cold.
+   * - 3
+     - The settling budget left out the feedback factor; integrator 1 at
+       20 MHz misses 0.05 % by five times.
+     - medium
+     - Each integrator's loop crossover must reach 13 MHz in its
+       integrating phase at ss_cold with wcs capacitors.
+     - loop bench (``crossover_min_mhz`` and each integrator's crossover);
+       settle bench (``int1_error_pct`` to ``int3_error_pct``).
+   * - 4
+     - The benches as first planned did not fit 30 minutes of CI.
+     - medium
+     - Power from the response run, offsets read 8 us after the ramp,
+       faults aimed at short benches, 800 us of whole-filter transient.
+     - Every whole-filter bench prints ``cpu_s``; the measured speed is in
+       the README.
+   * - 5
+     - Each held level carries about 3 mV of offset sigma against a 6 mV
+       allowance.
+     - medium
+     - The production procedure runs the sequence twice with vrefp and
+       vrefn swapped and judges half the difference.
+     - Not built yet: the make target with five mismatch seeds in both
+       passes comes with the error model.
+   * - 6
+     - Sampling capacitors of 0.5 pF put the in-band noise over budget.
+     - medium
+     - Unit-resistance branches of 1 pF (at least 0.8 pF).
+     - Not built yet: the model's in-band noise at ff_hot.
+   * - 7
+     - The hold transition loses a charge transfer if the last period runs
+       without the test charge.
+     - high
+     - hold rises during the 64th period and is registered by clkgen;
+       step_en stays high until test falls.
+     - testmode bench (``transfers_min``, ``transfers_max`` equal to 64 and
+       ``pulses_after_stop`` equal to 0, every corner).
+   * - 8
+     - The drained tester load shares charge with an integrator that is
+       still clocked.
+     - high
+     - mux_en rises one clock after the stop; testmux ties the test pins to
+       vcm while not selected.
+     - testmode bench with the test pins starting at 0 V and the tester
+       load in place.
+   * - 9
+     - Minimum-length transmission gates at vcm are below threshold at
+       ss_cold.
+     - medium
+     - Switch sizes from an on-resistance sweep at ss_cold, at most 5 kohm
+       over vcm plus and minus 0.18 V.
+     - ron bench (every corner); settle bench with the step ending at vcm.
+   * - 10
+     - A slow start-up eats the settling windows of the benches.
+     - medium
+     - Bias and output common mode settle within 4 us of the ramp; every
+       whole-filter run starts from a ramp with uic.
+     - startup bench at every corner, CMFB nodes starting at both rails.
+
+2 Cases from the second review
+------------------------------
+
+A second reading of the plan raised the cases below. Each was checked by
+the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Case
+     - Outcome
+     - Test or run
+   * - 1
+     - After 64 clocks every integrator sits near 0.2 V, so a test mode
+       that routes the wrong integrator, or a clock generator that ignores
+       hold, still passes the held-level rows.
+     - Held for the plan. The tsel codes are now defined (01, 10 and 11
+       select integrators 1, 2 and 3; 00 selects none), the testmode bench
+       fails unless every phase stays low from the stop to the end of the
+       cycle, and testmux is checked on every code with three unequal
+       integrator voltages.
+     - testmode bench (``pulses_after_stop``); testmux bench
+       (``wrong_routes``).
+   * - 2
+     - The phase-margin rows could pass on the schematic although the
+       requirement is for the extracted amplifier.
+     - Held for the plan. Integrator 1 is not drawn yet, so both rows are
+       judged on the schematic for now and the extracted judgement stands
+       in ``signoff/pending``.
+     - Not built yet: the loop bench with the extracted ota_fc and cmfb_sc
+       in all three integrators.
