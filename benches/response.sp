@@ -22,7 +22,9 @@ vin3  ins  in2   sin(0 {-tone2} 600k 2u)
 rip   ips  inp   500
 rin   ins  inn   500
 
-.options method=gear reltol=1e-4 num_threads=1
+* reltol 1e-3 moves the 100 kHz gain by 0.006 dB against 1e-4 at tt and
+* halves the run time.
+.options method=gear reltol=1e-3 num_threads=1
 .save v(outp) v(outn) v(ips) v(ins) v(xl.p1) v(vdd) i(vdd)
 .control
 tran 5n 32u 0 5n uic

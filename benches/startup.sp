@@ -16,7 +16,8 @@ vin   inn  vcm   0
 
 .ic v(xl.cm1)={cmc_share * vdd} v(xl.cm2)={cmc_share * vdd} v(xl.cm3)={cmc_share * vdd}
 
-.options method=gear reltol=1e-4 num_threads=1
+* reltol 1e-3 halves the run time; settling is judged to 5 % and 20 mV.
+.options method=gear reltol=1e-3 num_threads=1
 .save v(xl.vbp) v(xl.vbpc) v(xl.vbnc) v(xl.vbn) v(xl.vcmi) v(vcm) v(xl.p1)
 + v(xl.v1p) v(xl.v1n) v(xl.v2p) v(xl.v2n) v(outp) v(outn)
 .control

@@ -32,7 +32,8 @@ rtest tsts  test  500
 rts0  ts0s  tsel0 500
 rts1  ts1s  tsel1 500
 
-.options method=gear reltol=1e-4 num_threads=1
+* reltol 1e-3 halves the run time; held levels are judged to 3 %.
+.options method=gear reltol=1e-3 num_threads=1
 .save v(xl.p1) v(xl.p2) v(xl.p1e) v(xl.p2e) v(step_en) v(test) v(atp) v(atn) v(vrefp) v(vrefn)
 .control
 * bridges see an edge only at an analog time point, so the step stays short

@@ -42,16 +42,16 @@ built yet, the item stands in ``signoff/pending``.
      - high
      - No node is scaled up; the passband gain is -6 dB; the OTA range is
        plus and minus 0.18 V per side with at least 60 dB of gain.
-     - OTA gain over the output range at ss_cold (block bench of ota_fc);
-       thd bench at ss_cold.
+     - ota_loop bench, row ``ota_gain_range`` (gain at the range ends, every
+       corner); thd bench at ss_cold.
    * - 3
      - The settling budget left out the feedback factor; integrator 1 at
        20 MHz misses 0.05 % by five times.
      - medium
      - Each integrator's loop crossover must reach 13 MHz in its
        integrating phase at ss_cold with wcs capacitors.
-     - loop bench (``crossover_min_mhz`` and each integrator's crossover);
-       settle bench (``int1_error_pct`` to ``int3_error_pct``).
+     - loop bench, row ``loop_crossover`` (each integrator's crossover in its
+       integrating phase); settle bench, row ``integrator_settling``.
    * - 4
      - The benches as first planned did not fit 30 minutes of CI.
      - medium
@@ -78,8 +78,9 @@ built yet, the item stands in ``signoff/pending``.
      - high
      - hold rises during the 64th period and is registered by clkgen;
        step_en stays high until test falls.
-     - testmode bench (``transfers_min``, ``transfers_max`` equal to 64 and
-       ``pulses_after_stop`` equal to 0, every corner).
+     - testmode bench, rows ``test_transfers_min``, ``test_transfers_max``
+       (exactly 64) and ``test_phases_held`` (none after the stop), every
+       corner; clkgen bench, rows ``clock_held`` and ``clock_last_period``.
    * - 8
      - The drained tester load shares charge with an integrator that is
        still clocked.
@@ -94,7 +95,9 @@ built yet, the item stands in ``signoff/pending``.
      - medium
      - Switch sizes from an on-resistance sweep at ss_cold, at most 5 kohm
        over vcm plus and minus 0.18 V.
-     - ron bench (every corner); settle bench with the step ending at vcm.
+     - ron bench, rows ``switch_ron_tg`` and ``switch_ron_n`` (every
+       corner); settle bench, row ``switch_settling``, with the step ending
+       at vcm.
    * - 10
      - A slow start-up eats the settling windows of the benches.
      - medium
@@ -125,8 +128,8 @@ the shortest run that shows it.
        fails unless every phase stays low from the stop to the end of the
        cycle, and testmux is checked on every code with three unequal
        integrator voltages.
-     - testmode bench (``pulses_after_stop``); testmux bench
-       (``wrong_routes``).
+     - testmode bench, row ``test_phases_held``; testmux bench, row
+       ``testmux_routes``.
    * - 2
      - The phase-margin rows could pass on the schematic although the
        requirement is for the extracted amplifier.
