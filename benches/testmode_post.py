@@ -13,7 +13,7 @@ READ_DELAY = 2e-6
 ALLOWANCE  = 0.03
 FLOOR      = 5e-3
 TRANSFERS  = 64
-SIM_US     = 66.0
+SIM_US     = 67.0
 
 
 def cycles(time, test, level):

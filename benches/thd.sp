@@ -19,7 +19,8 @@ vin2  ins  in1   sin(0 {-tone} 50k 2u)
 rip   ips  inp   500
 rin   ins  inn   500
 
-.options method=gear reltol=1e-4 num_threads=1
+* reltol 1e-3 halves the run time; at tt and 1e-4 the figure was -83.5 dBc.
+.options method=gear reltol=1e-3 num_threads=1
 .save v(outp) v(outn) v(ips) v(ins) v(xl.p1)
 .control
 tran 5n 52u 0 5n uic
