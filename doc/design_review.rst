@@ -87,8 +87,10 @@ built yet, the item stands in ``signoff/pending``.
      - high
      - mux_en rises one clock after the stop; testmux ties the test pins to
        vcm while not selected.
-     - testmode bench with the test pins starting at 0 V and the tester
-       load in place.
+     - testmode bench at every corner with the test pins starting at 0 V
+       and the tester load in place, rows ``held_level_int1`` to
+       ``held_level_int3``. The virtual grounds are not probed at the last
+       early-phase edge yet; that probe stands in ``signoff/pending``.
    * - 9
      - Minimum-length transmission gates at vcm are below threshold at
        ss_cold.

@@ -18,22 +18,24 @@ without another amplifier. The prototype is synthesized for the prewarped
 stopband edge, so the sampled response reaches 34.3 dB at 600 kHz.
 
 ```
-                 ct1 (previous V1)          ct3 (present V3)
-                 +-----<-----+               +----<----+
-                 |           |               |         |
- inp/inn --cin-->[ integ1 ]--+--c12-->[ integ2 ]--c23-->[ integ3 ]--+--> outp/outn
- vrefp/n --ctest-^   ^  ^        |      ph2    |   ^      ph1  ^    |
-   (step_en)    ph1  |  +---c21--+-------------+   |           |    |
-                     +--------------cf1------------|-----------+    |
-                                    cf3 ---------->+                 |
- clk --> clkgen (p1, p2, early phases, hold)     bias_casc (iref, vcmi)
- test, tsel --> seq (SystemVerilog) --> rst_int, step_en, hold, mux_en --> testmux --> atest_p/n
+           clk                              iref, vcm
+            |                                   |
+          clkgen -- p1, p2, early phases     bias_casc -- cascode biases, vcmi
+            ^                                   |
+           hold          V1, V2          V2, V3 v
+ inp, inn -------> integ1 <------> integ2 <------> integ3 -------------> outp, outn
+ vrefp, vrefn ---> (phase 1)      (phase 2)       (phase 1)
+                     ^   \________ feedthroughs ______/
+          rst_int, step_en
+ test, rst_n, tsel --> seq --> hold, mux_en, mux_sel --> testmux <-- V1, V2, V3
+                                                            |
+                                                      atest_p, atest_n
 ```
 
-Each integrator has a folded-cascode OTA (PMOS input pair) with
-switched-capacitor common-mode feedback. Every switched branch is parasitic
-insensitive, with transmission gates on the bottom plates and NMOS switches
-on the top plates, which open on the early phases.
+Each integrator has a folded-cascode OTA (PMOS input pair, gain-boosted
+NMOS cascodes) with switched-capacitor common-mode feedback. Every switched
+branch is parasitic insensitive, with transmission gates on the bottom
+plates and NMOS switches on the top plates, which open on the early phases.
 
 The ports of the IP are given in the following table.
 
@@ -51,10 +53,18 @@ The ports of the IP are given in the following table.
 
 ## 2 Results
 
-The figures below come from the runs named beside them. Source is
-schematic for every figure: no block is drawn yet.
+The rows of the specification and of this project are given in the
+following table, worst corner first. Every figure comes from the schematic
+(no block is drawn yet), from `signoff run signoff/ladder.toml` at corners
+tt, ss_cold and ff_hot unless the run column says otherwise.
 
-RESULTS_TABLE
+| row | figure | limit | worst (corner) | range over corners | run |
+|---|---|---|---|---|---|
+RESULT_ROWS
+
+The whole-filter transient runs at about 15 s of CPU per simulated
+microsecond with reltol 1e-3 and 30 s with 1e-4 (response and thd benches
+at tt). SPEED_LINE
 
 Figures not yet met, and every row, cell and fault not built yet, are listed
 in `signoff/pending`, which CI prints.
