@@ -34,6 +34,18 @@ def cpu_seconds(folder: Path) -> float:
     return times[-1]
 
 
+def phase1_samples(folder: Path, name: str, vectors: int, start: float, count: int) -> list:
+    """Each waveform of a wrdata file, read at count ends of phase 1 from start on.
+
+    The file holds vectors columns: the waveforms first, the phase 1 line last.
+    """
+    data = measure.read_wrdata(folder / name, vectors)
+    time, phase1 = data[:, 0], data[:, -1]
+    level = 0.5 * (phase1.max() + phase1.min())
+    ends = measure.window(measure.crossings(time, phase1, level, rising=False), start, count)
+    return [measure.sample(time, data[:, column], ends) for column in range(1, vectors)]
+
+
 def report(figures: dict[str, float]) -> None:
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -6,10 +6,9 @@ import sys
 
 import numpy as np
 
-from post_common import main, measure, cpu_seconds
+from post_common import main, measure, cpu_seconds, phase1_samples
 from model import ldi
 
-F_CLOCK  = 4e6
 START    = 22e-6
 SAMPLES  = 40
 CYCLES   = {"100k": 1, "600k": 6}
@@ -17,12 +16,8 @@ SIM_US   = 32.0
 
 
 def figures(folder):
-    data = measure.read_wrdata(folder / "response.txt", 3)
-    time, out, source, phase1 = data.T
-    level = 0.5 * (phase1.max() + phase1.min())
-    ends = measure.window(measure.crossings(time, phase1, level, rising=False), START, SAMPLES)
-    return response_figures(measure.sample(time, out, ends), measure.sample(time, source, ends),
-                            cpu_seconds(folder))
+    out, source = phase1_samples(folder, "response.txt", 3, START, SAMPLES)
+    return response_figures(out, source, cpu_seconds(folder))
 
 
 def response_figures(out, source, cpu):

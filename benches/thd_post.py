@@ -4,7 +4,7 @@
 
 import sys
 
-from post_common import main, measure, cpu_seconds
+from post_common import main, measure, cpu_seconds, phase1_samples
 
 START   = 12e-6
 SAMPLES = 160
@@ -13,11 +13,7 @@ SIM_US  = 52.0
 
 
 def figures(folder):
-    data = measure.read_wrdata(folder / "thd.txt", 3)
-    time, out, source, phase1 = data.T
-    level = 0.5 * (phase1.max() + phase1.min())
-    ends = measure.window(measure.crossings(time, phase1, level, rising=False), START, SAMPLES)
-    samples = measure.sample(time, out, ends)
+    samples, _ = phase1_samples(folder, "thd.txt", 3, START, SAMPLES)
     return {
         "thd_dbc": measure.thd_dbc(samples, CYCLES),
         "out_vppd": 2.0 * abs(measure.tone(samples, CYCLES)),

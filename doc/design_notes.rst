@@ -91,3 +91,15 @@ the corner named.
    read at the phase edge took that kick for a settling error of 1.7 %.
    Fix: the settle bench reads each output 3 ns before the early phase
    falls, at the end of its own phase and of the hold phase.
+
+2.7 Test pin released before the read
+   Cause: the first testmode deck held test high for 19 us, but the read
+   comes 2 us after the stop, which is 17 us and one clock after test is
+   sampled, so the sequencer released the pins 0.1 us before the read.
+   Fix: test stays high for 19.25 us in each cycle.
+
+2.8 Runs cut by the 30 minute limit
+   Cause: at reltol 1e-4 the thd and testmode runs need 25 to 35 minutes
+   of CPU each, and the first whole sign-off run stopped them at 30.
+   Fix: reltol 1e-3 in the long benches and a 60 minute limit for thd and
+   testmode; the thd figure at tt was -83.5 dBc at 1e-4.

@@ -57,6 +57,19 @@ module seq_quick_tb;
     #1;
   endtask
 
+  // test raised, then dropped after some clocks
+  task automatic drop_test(input int clocks, input string where);
+    @(negedge clk);
+    test = 1'b1;
+    wait_edges(clocks);
+    @(negedge clk);
+    test = 1'b0;
+    wait_edges(1);
+    expect_outputs({4'b0000, 2'd3}, {"drop in ", where});
+    wait_edges(1);
+    expect_outputs(6'b0, {"idle after drop in ", where});
+  endtask
+
   // full sequence
   task automatic run_sequence(input logic [1:0] select);
     int start;
@@ -116,28 +129,10 @@ module seq_quick_tb;
     run_sequence(2'd1);
     run_sequence(2'd3);
 
-    // test dropped during the reset
-    @(negedge clk);
-    test = 1'b1;
+    // test dropped during the reset, then before hold
     tsel = 2'd3;
-    wait_edges(2);
-    @(negedge clk);
-    test = 1'b0;
-    wait_edges(1);
-    expect_outputs({4'b0000, 2'd3}, "drop in reset");
-    wait_edges(1);
-    expect_outputs(6'b0, "idle after reset drop");
-
-    // test dropped before hold
-    @(negedge clk);
-    test = 1'b1;
-    wait_edges(20);
-    @(negedge clk);
-    test = 1'b0;
-    wait_edges(1);
-    expect_outputs({4'b0000, 2'd3}, "drop in step");
-    wait_edges(1);
-    expect_outputs(6'b0, "idle after step drop");
+    drop_test(2, "reset");
+    drop_test(20, "step");
 
     // asynchronous reset mid sequence
     @(negedge clk);
