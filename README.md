@@ -54,20 +54,61 @@ The ports of the IP are given in the following table.
 ## 2 Results
 
 The rows of the specification and of this project are given in the
-following table, worst corner first. Every figure comes from the schematic
-(no block is drawn yet), from `signoff run signoff/ladder.toml` at corners
-tt, ss_cold and ff_hot unless the run column says otherwise.
+following table with their worst corner. Every figure comes from the
+schematic, since no block is drawn yet, and from one whole run of
+`.ci/run` in a clean clone on 2026-12-23 (`signoff run
+signoff/ladder.toml`, corners tt, ss_cold and ff_hot), which ended SIGNOFF
+OPEN. The ideal LDI response of the ratio table has 0.100 dB of ripple to
+200 kHz, -6.041 dB at 100 kHz and 34.32 dB at 600 kHz
+(`python3 -m model.synth`).
 
-| row | figure | limit | worst (corner) | range over corners | run |
-|---|---|---|---|---|---|
-RESULT_ROWS
+| row | figure | limit | worst (corner) | over the corners |
+|---|---|---|---|---|
+| function_typical | gain at 100 kHz less ideal LDI gain | -0.15 to 0.15 dB | +0.056 dB (tt) | tt only |
+| passband_gain_100k | the same, every corner | -0.15 to 0.15 dB | +0.075 dB (ff_hot) | +0.001 to +0.075 dB |
+| stopband_atten_600k | gain at 100 kHz less gain at 600 kHz | at least 32 dB | 34.36 dB (tt) | tt only |
+| thd_50k | THD, 0.6 Vppd at 50 kHz | at most -55 dBc | -74.8 dBc (ff_hot) | -80.6 to -74.8 dBc |
+| supply_power | mean supply power, two tones | at most 1.2 mW | 0.765 mW (tt) | tt only |
+| switch_settling | worst sampling branch, full swing | at most 0.1 % | 0.0023 % (ss_cold) | 0.0007 to 0.0023 % |
+| ota_pm_phase1 | differential phase margin, phase 1 | at least 55 deg | 76.9 deg (ff_hot) | 76.9 to 79.4 deg |
+| ota_pm_phase2 | differential phase margin, phase 2 | at least 55 deg | 75.1 deg (ss_cold) | 75.1 to 82.0 deg |
+| cmfb_pm | common-mode phase margin | at least 55 deg | 93.6 deg (ss_cold) | 93.6 to 96.1 deg |
+| startup_time | bias and output common mode settled | at most 5 us | 1.63 us (ss_cold) | 1.38 to 1.63 us |
+| output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -4.0 to +3.6 mV (tt) | tt only |
+| held_level_int1 | held level error over its allowance | at most 1 | 0.055 (ss_cold) | 0.047 to 0.055 |
+| held_level_int2 | held level error over its allowance | at most 1 | 0.050 (ss_cold) | 0.039 to 0.050 |
+| held_level_int3 | held level error over its allowance | at most 1 | 0.078 (ss_cold) | 0.070 to 0.078 |
+| ota_gain_range | OTA gain at the output range ends | at least 60 dB | 67.0 dB (ff_hot) | 67.0 to 68.0 dB |
+| tail_headroom | input tail source to drain | at least 0.15 V | 0.229 V (ss_cold) | 0.229 to 0.284 V |
+| loop_crossover | integrator loop crossover, integrating phase | at least 13 MHz | 27.5 MHz (ff_hot) | 27.5 to 41.1 MHz |
+| integrator_settling | integrator settling error, 0.6 V input step | at most 0.05 % | 0.0064 % (ff_hot) | 0.0024 to 0.0064 % |
+| switch_ron_tg | transmission gate, vcm plus and minus 0.18 V | at most 5 kohm | 4.04 kohm (ss_cold) | 0.89 to 4.04 kohm |
+| switch_ron_n | top-plate switch near vcmi | at most 5 kohm | 4.37 kohm (ff_hot) | 2.31 to 4.37 kohm |
+| clock_nonoverlap | gap between the phases | at least 3 ns | 5.37 ns (ff_hot) | 5.37 to 6.47 ns |
+| clock_early_lead_min, _max | early phase lead | 1.5 to 4 ns | 2.26 ns (ff_hot), 2.63 ns (ss_cold) | 2.26 to 2.63 ns |
+| clock_edges | 10 to 90 % edge, 0.6 pF | at most 1 ns | 0.54 ns (ss_cold) | 0.31 to 0.54 ns |
+| clock_phase_width | shortest phase | at least 105 ns | 115.4 ns (ss_cold) | 115.4 to 117.0 ns |
+| clock_held, _last_period, _runts | pulses after hold, last period whole, runts | 0, 1, 0 | 0, 1, 0 | every corner |
+| testmux_routes, testmux_settle | wrong routes; 10 pF error at 2 us | 0; at most 0.1 % | 0; 0.034 % (ss_cold) | every corner |
+| test_transfers_min, _max | phase-1 pulses with step_en high | exactly 64 | 64 | every corner |
+| test_phases_held | phase pulses after the stop | 0 | 0 | every corner |
+| model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | | | not built yet (pending) | |
 
-The whole-filter transient runs at about 15 s of CPU per simulated
-microsecond with reltol 1e-3 and 30 s with 1e-4 (response and thd benches
-at tt). SPEED_LINE
+The whole-filter transient runs at 15 to 17 s of CPU per simulated
+microsecond with reltol 1e-3 (response and thd benches, same run), 27 s in
+the co-simulated testmode bench, whose step is held to 5 ns, and about
+30 s with reltol 1e-4 (thd at tt, run by `signoff sim`). One landing
+simulates about 737 us of whole-filter transient. The whole `.ci/run` took
+47.5 minutes of wall time and 241 minutes of CPU on 8 cores.
 
-Figures not yet met, and every row, cell and fault not built yet, are listed
-in `signoff/pending`, which CI prints.
+Every row, cell and fault of the specification that is not built yet is
+listed in `signoff/pending`, which CI prints: the error and noise model,
+the sequencer's own bench, reset test and flow, the drawn and extracted
+integrator 1 (so passband_gain_100k and the phase-margin rows are judged on
+the schematic only), the datasheet, the crossings of the ranges, and three
+of the four planted faults. The one planted fault so far (a clock generator
+whose phase gates take hold before its register) is caught by the clkgen
+bench.
 
 ## 3 Test mode
 
