@@ -35,7 +35,7 @@ def figures(folder):
             if INTEGRATING[integrator] == phase:
                 crossovers[f"int{integrator}"] = fc / 1e6
                 result[f"loop_gain_10k_int{integrator}_db"] = 20.0 * np.log10(low)
-            (cm_pm, cm_fc), _ = margin(folder, phase, integrator, 1)
+            (cm_pm, _), _ = margin(folder, phase, integrator, 1)
             common[f"int{integrator}_phase{phase}"] = cm_pm
             result[f"cm_pm_int{integrator}_phase{phase}_deg"] = cm_pm
     result["pm_phase1_deg"] = measure.worst(differential[1], lowest=True)[1]

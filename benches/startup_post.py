@@ -4,7 +4,6 @@
 
 import sys
 
-import numpy as np
 
 from post_common import main, measure
 
@@ -41,13 +40,11 @@ def settle_us(data):
 
 
 def _settled_at(ends, values, final, band):
-    outside = np.nonzero(np.abs(values - final) > band)[0]
-    if len(outside) == 0:
-        return max(ends[0] - RAMP_END, 0.0) * 1e6
-    if outside[-1] >= len(values) - 2:
+    try:
+        return 1e6 * measure.settle_time(ends, values, final, band, RAMP_END)
+    except measure.MeasureError:
         # still outside at the end: the whole record is the lower bound
         return (ends[-1] - RAMP_END) * 1e6
-    return max(ends[outside[-1] + 1] - RAMP_END, 0.0) * 1e6
 
 
 def figures(folder):

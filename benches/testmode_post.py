@@ -28,7 +28,6 @@ def cycles(time, test, level):
 
 def judge_cycle(time, columns, start, end, level):
     phase1, phase2, early1, early2, step, _, held, vref = columns
-    p1_rises = measure.crossings(time, phase1, level, rising=True)
     p1_falls = measure.crossings(time, phase1, level, rising=False)
     p2_falls = measure.crossings(time, phase2, level, rising=False)
     inside = p1_falls[(p1_falls > start) & (p1_falls < end)]
@@ -55,11 +54,9 @@ def judge_cycle(time, columns, start, end, level):
     for line in (phase1, phase2, early1, early2):
         rises = measure.crossings(time, line, level, rising=True)
         after += int(np.count_nonzero((rises > stop) & (rises < end)))
-    p1_after = int(np.count_nonzero((p1_rises > stop) & (p1_rises < end)))
     return {
         "transfers": transfers,
         "pulses_after_stop": after,
-        "p1_after_stop": p1_after,
         "held": float(measure.sample(time, held, np.array([read]))[0]),
         "vref": float(measure.sample(time, vref, np.array([read]))[0]),
     }

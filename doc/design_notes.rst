@@ -103,3 +103,17 @@ the corner named.
    of CPU each, and the first whole sign-off run stopped them at 30.
    Fix: reltol 1e-3 in the long benches and a 60 minute limit for thd and
    testmode; the thd figure at tt was -83.5 dBc at 1e-4.
+
+2.9 Parameter of a parameter lost on reset
+   Cause: the start-up deck set its second run with
+   ``alterparam cmc0 = {vdd}``, which ngspice wrote back as a parameter
+   naming vdd before vdd was defined, and the run stopped.
+   Fix: the deck alters a plain share (0 or 1) that the initial condition
+   multiplies by vdd.
+
+2.10 Bench DC paths moved the virtual grounds
+   Cause: in the amplifier's block bench, gate leakage of 10 to 20 pA
+   through the 1 Gohm DC paths shifted the virtual grounds by 10 to 20 mV,
+   and leakage at the CMFB node left a 20 mV common-mode error at ff_hot.
+   Fix: the CMFB node's DC servo has a gain of 100; 1 Gohm stays, since a
+   larger resistor would move the virtual grounds further.
