@@ -4,7 +4,6 @@
 
 import sys
 
-
 from post_common import main, measure
 
 RAMP_END  = 2e-6
