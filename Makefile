@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist logic test filter signoff clean
+.PHONY: all netlist logic layout test filter signoff clean
 
 all: build/.setup netlist logic
 
@@ -36,6 +36,23 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Each script runs in build/layout, where it reads the subcells that the
+# scripts before it wrote and writes its own .mag and .gds.
+
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := sw_n sw_tg cmfb_sc ota_fc capbank1 integ1 integ1_top
+
+layout: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout of $* wrote no GDS"; tail -20 $(@D)/$*.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Sequencer

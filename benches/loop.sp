@@ -14,7 +14,7 @@
 * DC feedback, the CMFB node at vbn plus the output common-mode error. They
 * act below about 100 Hz; the sweep starts at 10 kHz.
 
-.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/levels.sp
 
 .param phase = 1 sel = 1 mode = 0 run = 1
 .param on1 = {phase == 1 ? vdd : 0} on2 = {phase == 2 ? vdd : 0}

@@ -3,7 +3,7 @@
 * offset.sp  -  untrimmed differential output offset
 * ============================================================================
 
-.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/levels.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/idle.sp
 

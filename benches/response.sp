@@ -6,7 +6,7 @@
 * output is read at the end of every phase 1 over 22 us to 32 us, one period
 * of 100 kHz and six of 600 kHz, so both tones fall on exact bins.
 
-.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/levels.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/idle.sp
 

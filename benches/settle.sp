@@ -9,7 +9,7 @@
 * step; an integrator's output moves on during the next phase by what it
 * had not settled at the end of its own.
 
-.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/levels.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/idle.sp
 

@@ -5,7 +5,7 @@
 * Two runs of 10 us: the CMFB control nodes start at 0 V, then at the final
 * supply. Everything else starts discharged.
 
-.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/levels.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/idle.sp
 

@@ -9,7 +9,7 @@
 * Controls change half a clock away from the rising edges. The test pins
 * start at 0 V and carry the tester's 10 pF and 10 Mohm.
 
-.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/levels.sp
 .include $ROOT/spice/seq_io.sp
 .include $ROOT/benches/fixture.sp
 

@@ -5,7 +5,7 @@
 * The tone starts at the end of the supply ramp; after 10 us of settling two
 * coherent periods (160 clock-rate samples) are read at the end of phase 1.
 
-.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/levels.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/idle.sp
 

@@ -2,11 +2,6 @@
 * ladder.sp  -  analog top of the third-order elliptic ladder
 * ============================================================================
 
-.include $ROOT/spice/branch.sp
-.include $ROOT/spice/integ1.sp
-.include $ROOT/spice/integ2.sp
-.include $ROOT/spice/integ3.sp
-
 .subckt ladder inp inn outp outn vcm iref clk vrefp vrefn atp atn
 + rst_int step_en hold mux_en msel0 msel1 vdd vss
 
