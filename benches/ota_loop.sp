@@ -60,6 +60,11 @@ rcmc1     cmc1_s  cmc1  1g
 ecmc2     cmc2_s  0  vol='v(vbn) + 100*((v(outp2)+v(outn2))/2 - v(vcm))'
 rcmc2     cmc2_s  cmc2  1g
 
+* Node sets at the levels the clocked loop settles to, so that Newton starts
+* near the answer.
+.nodeset v(outp1)={vdd/2} v(outn1)={vdd/2} v(outp2)={vdd/2} v(outn2)={vdd/2}
++        v(drvp1)={vdd/2} v(drvn1)={vdd/2} v(drvp2)={vdd/2} v(drvn2)={vdd/2}
+
 * ----------------------------------------------------------------------------
 * Copy 1, integrating phase
 * ----------------------------------------------------------------------------
@@ -136,6 +141,17 @@ echo "bias_current_ua = $&bias_current_ua"
 echo "vcmi_v = $&vcmi_v"
 echo "outcm_err_mv = $&outcm_err_mv"
 echo "tail_sd_v = $&tail_sd_v"
+let op_nodes = vector(9)
+let op_nodes[0] = v(outp1)
+let op_nodes[1] = v(outn1)
+let op_nodes[2] = v(vgp1)
+let op_nodes[3] = v(vgn1)
+let op_nodes[4] = v(cmc1)
+let op_nodes[5] = v(outp2)
+let op_nodes[6] = v(outn2)
+let op_nodes[7] = v(cmc2)
+let op_nodes[8] = v(xota1.tail)
+set op_plot = $curplot
 
 * ----------------------------------------------------------------------------
 * Differential loop, Tian double injection
@@ -208,6 +224,8 @@ foreach t tdm1 tdm2 aol1
   end
   let g1k_{$t} = mag[k1k]
 end
+let a_lin = 10^(g1k_aol1/20)
+set a_lin = "$&a_lin"
 if fx_tdm1 > 0 & fx_tdm2 > 0 & fx_aol1 > 0
   echo "pm_phase1_deg = $&pm_tdm1"
   echo "pm_phase2_deg = $&pm_tdm2"
@@ -274,30 +292,42 @@ end
 * ----------------------------------------------------------------------------
 * DC gain at the ends of the output range
 * ----------------------------------------------------------------------------
-* A DC sweep finds the input that puts the differential output at plus and
-* minus 0.36 V, then a 1 kHz AC point at each reads the gain.
+* Secant steps over operating points find the input that puts the
+* differential output at each end of plus and minus 0.36 V, starting from
+* the 1 kHz gain, so every step stays inside the range; a DC sweep through
+* the rails needed the transient fallback to converge. A 1 kHz AC point at
+* each end then reads the gain.
 
-dc vdiff -2m 2m 20u
-let vout = v(drvp1) - v(drvn1)
-let n    = length(vout)
-let vin  = -2m + 20u*vector(n)
-let vd_hi = 1
-let vd_lo = 1
-let k = 1
-while k < n
-  if vout[k-1] < 0.36 & vout[k] >= 0.36
-    let vd_hi = vin[k-1] + (0.36 - vout[k-1])/(vout[k] - vout[k-1])*(vin[k] - vin[k-1])
+foreach end 1 -1
+  alter vdiff dc = 0
+  op
+  let va = v(drvp1) - v(drvn1)
+  set va = "$&va"
+  set xa = 0
+  let xb = 0.36*$end/$a_lin
+  set xb = "$&xb"
+  repeat 6
+    alter vdiff dc = $xb
+    op
+    let vb = v(drvp1) - v(drvn1)
+    let xn = $xb + (0.36*$end - vb)*($xb - $xa)/(vb - $va)
+    set xa = "$xb"
+    set va = "$&vb"
+    set xb = "$&xn"
   end
-  if vout[k-1] < -0.36 & vout[k] >= -0.36
-    let vd_lo = vin[k-1] + (-0.36 - vout[k-1])/(vout[k] - vout[k-1])*(vin[k] - vin[k-1])
+  if $end > 0
+    set vd_hi = "$xb"
+  else
+    set vd_lo = "$xb"
   end
-  let k = k + 1
 end
-if abs(vd_hi) < 2m & abs(vd_lo) < 2m
+let vd_hi = $vd_hi
+let vd_lo = $vd_lo
+if abs(vd_hi) < 1.99e-3 & abs(vd_lo) < 1.99e-3
   set gain_min = 1e3
   set margin_min = 1e3
   alter @vdiff[acmag] = 1
-  foreach vd $&vd_hi $&vd_lo
+  foreach vd $vd_hi $vd_lo
     alter vdiff dc = $vd
     ac lin 1 1e3 1e3
     let margin = 1e3
@@ -328,6 +358,28 @@ if abs(vd_hi) < 2m & abs(vd_lo) < 2m
 else
   echo "DC sweep does not reach the output range"
 end
+
+* ----------------------------------------------------------------------------
+* Operating point against a settled transient
+* ----------------------------------------------------------------------------
+* The transient starts from the operating point and runs 20 us; a true
+* operating point leaves every node that the figures use where it was.
+
+alter vdiff dc = 0
+tran 10n 20u
+let tran_nodes = vector(9)
+let last = length(time) - 1
+let tran_nodes[0] = v(outp1)[last]
+let tran_nodes[1] = v(outn1)[last]
+let tran_nodes[2] = v(vgp1)[last]
+let tran_nodes[3] = v(vgn1)[last]
+let tran_nodes[4] = v(cmc1)[last]
+let tran_nodes[5] = v(outp2)[last]
+let tran_nodes[6] = v(outn2)[last]
+let tran_nodes[7] = v(cmc2)[last]
+let tran_nodes[8] = v(xota1.tail)[last]
+let op_tran_diff_mv = 1000*vecmax(abs(tran_nodes - {$op_plot}.op_nodes))
+echo "op_tran_diff_mv = $&op_tran_diff_mv"
 
 .endc
 

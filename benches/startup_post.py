@@ -4,38 +4,52 @@
 
 import sys
 
+import numpy as np
+
 from post_common import main, measure
 
 RAMP_END  = 2e-6
+READ_LEAD = 3e-9
 BIAS_BAND = 0.05
 CM_BAND   = 0.020
 BIASES    = ("vbp", "vbpc", "vbnc", "vbn", "vcmi")
-OUTPUTS   = ("cm1", "cm2", "cm3")
+OUTPUTS   = ("int1", "int2", "int3")
+COLUMNS   = ("p1e", "p2e") + BIASES + ("vcm",) + OUTPUTS
 
 
 def settle_us(data):
-    """Latest settling time over the biases and the three output common modes.
+    """Latest settling time, and each output's static common-mode error.
 
-    Each output common mode settles to within 20 mV of its own final value at
-    the end of phase 1; its final distance from vcm is returned beside.
+    Biases settle to within 5 % of their final value, read at the end of
+    phase 1. Each output's common mode is read against vcm 3 ns before each
+    early phase falls, and settles once both readings stay within 20 mV of
+    vcm. The static error is the worse of the two phases over the last four
+    periods, signed.
     """
-    time, phase1 = data[:, 0], data[:, 1]
-    level = 0.5 * (phase1.max() + phase1.min())
-    ends = measure.crossings(time, phase1, level, rising=False)
-    if len(ends) < 8:
+    time = data[:, 0]
+    column = {name: data[:, index] for index, name in enumerate(COLUMNS, start=1)}
+    level = 0.5 * (column["p1e"].max() + column["p1e"].min())
+    reads = [measure.crossings(time, column[line], level, rising=False) - READ_LEAD
+             for line in ("p1e", "p2e")]
+    if min(len(r) for r in reads) < 8:
         raise measure.MeasureError("too few clock periods to judge settling")
-    samples = {name: measure.sample(time, data[:, column], ends)
-               for column, name in enumerate(BIASES + ("vcm",) + OUTPUTS, start=2)}
+
     times = {}
     for name in BIASES:
-        final = samples[name][-4:].mean()
-        times[name] = _settled_at(ends, samples[name], final, BIAS_BAND * abs(final))
-    offsets = {}
+        values = measure.sample(time, column[name], reads[0])
+        final = values[-4:].mean()
+        times[name] = _settled_at(reads[0], values, final, BIAS_BAND * abs(final))
+
+    static = {}
     for name in OUTPUTS:
-        error = samples[name] - samples["vcm"]
-        offsets[name] = 1e3 * abs(error[-4:].mean())
-        times[name] = _settled_at(ends, error, error[-4:].mean(), CM_BAND)
-    return measure.worst(times, lowest=False), measure.worst(offsets, lowest=False)[1]
+        settled, errors = [], []
+        for at in reads:
+            error = measure.sample(time, column[name] - column["vcm"], at)
+            settled.append(_settled_at(at, error, 0.0, CM_BAND))
+            errors.append(error[-4:].mean())
+        times[name] = max(settled)
+        static[name] = max(errors, key=abs)
+    return measure.worst(times, lowest=False), static
 
 
 def _settled_at(ends, values, final, band):
@@ -48,9 +62,15 @@ def _settled_at(ends, values, final, band):
 
 def figures(folder):
     result = {}
+    worst_cm = {}
     for start in ("low", "high"):
-        data = measure.read_wrdata(folder / f"startup_{start}.txt", 10)
-        (_, result[f"settle_{start}_us"]), result[f"cm_offset_{start}_mv"] = settle_us(data)
+        data = measure.read_wrdata(folder / f"startup_{start}.txt", len(COLUMNS))
+        (_, result[f"settle_{start}_us"]), static = settle_us(data)
+        for name, error in static.items():
+            worst_cm[name] = max(worst_cm.get(name, 0.0), abs(error))
+    for name, error in worst_cm.items():
+        result[f"cm_err_{name}_mv"] = 1e3 * error
+    result["cm_err_max_mv"] = 1e3 * max(worst_cm.values())
     result["settle_us"] = max(result["settle_low_us"], result["settle_high_us"])
     return result
 

@@ -55,6 +55,29 @@ the corner named.
    Fix: the state register keeps its binary encoding, so every flip-flop
    clears on reset.
 
+1.8 Integrator 2's common mode read on the phase edge
+   Cause: the start-up bench read each output common mode on the falling
+   edge of phase 1 and against its own final value. A short bench of the
+   three common modes over one period (tt, ss_cold and ff_hot, 8 us from the
+   ramp, schematic) showed that every integrator sits 2 to 3 mV above vcm in
+   its hold phase and up to 12 mV above it in its integrating phase at
+   ff_hot, and steps between the two when its phases change. On the phase 1
+   edge integrator 2 is already on its way to its integrating level, so the
+   bench read 17 to 21 mV.
+   Fix: the bench reads every common mode against vcm 3 ns before each
+   early phase falls, where the next stage samples it, and prints each
+   integrator's static error. The circuit was not changed, since the error
+   at the sampling instant stays under 12 mV at the three corners.
+
+1.9 Amplifier bench fell back to a transient operating point
+   Cause: the DC sweep that finds the ends of the output range started at
+   -2 mV of input, with the output at a rail, and at ss_cold neither gmin
+   nor source stepping converged there.
+   Fix: two sweeps start from the balanced point and go outwards, node sets
+   start Newton at mid-supply, and the bench now fails if any operating
+   point takes the fallback. A 20 us transient from the operating point
+   moves no measured node by more than 0.0001 mV at ss_cold.
+
 2 Benches
 ---------
 

@@ -7,7 +7,10 @@
 *   direct (x in p1)                   adds    -C/Ci (x - vcm)
 *   unswitched                         adds    -C/Ci dx
 * The test capacitor and its switches, and the reset shorts, are part of
-* the cell, so the drawn integrator carries them too.
+* the cell, so the drawn integrator carries them too. The cell is drawn, so
+* it has no estimated wire loads: its extracted netlist carries the real ones.
+* The loop-break pairs (xp and xpo, xn and xno, cmf and cmo) stay apart here
+* so that the loop bench can break them; integ1_top joins them.
 
 .subckt integ1 inp inn v2p v2n v3p v3n vrefp vrefn outp outn vcm vcmi
 + vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst rstb step stepb xp xn xpo xno cmf cmo vdd vss
@@ -25,20 +28,20 @@ xcap  xn outp xp outn
 +     tst_p bst_p tst_n bst_n                                 capbank1
 
 * input, delayed
-xinp  inp  bin_p tin_p xn vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch
-xinn  inn  bin_n tin_n xp vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch
+xinp  inp  bin_p tin_p xn vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch_sw
+xinn  inn  bin_n tin_n xp vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch_sw
 
 * source termination, previous output, crossed
-xt1p  outn bt1_p tt1_p xn vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch
-xt1n  outp bt1_n tt1_n xp vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch
+xt1p  outn bt1_p tt1_p xn vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch_sw
+xt1n  outp bt1_n tt1_n xp vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch_sw
 
 * from integrator 2, direct
-x21p  v2p  b21_p t21_p xn vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch
-x21n  v2n  b21_n t21_n xp vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch
+x21p  v2p  b21_p t21_p xn vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch_sw
+x21n  v2n  b21_n t21_n xp vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch_sw
 
 * test charge step, direct; vref or vcm chosen by step
-xstp  trefn bst_p tst_p xn vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch
-xstn  trefp bst_n tst_n xp vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch
+xstp  trefn bst_p tst_p xn vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch_sw
+xstn  trefp bst_n tst_n xp vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch_sw
 xrfp  vrefp trefp step  stepb vdd vss                         sw_tg
 xrcp  vcm   trefp stepb step  vdd vss                         sw_tg
 xrfn  vrefn trefn step  stepb vdd vss                         sw_tg
@@ -48,13 +51,13 @@ xrcn  vcm   trefn stepb step  vdd vss                         sw_tg
 xrso  outp outn rst rstb vdd vss                              sw_tg
 xrsx  xp   xn   rst rstb vdd vss                              sw_tg
 
-* wire loads: integrating and feedthrough bottom plates, nodes
-cbip  outp vss 34f
-cbin  outn vss 34f
-cbfp  v3n  vss 3f
-cbfn  v3p  vss 3f
-cxp   xp   vss 20f
-cxn   xn   vss 20f
-cop   outp vss 30f
-con   outn vss 30f
 .ends integ1
+
+.subckt integ1_top inp inn v2p v2n v3p v3n vrefp vrefn outp outn vcm vcmi
++ vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst rstb step stepb vdd vss
+
+* integrator with its three straps
+xi    inp inn v2p v2n v3p v3n vrefp vrefn outp outn vcm vcmi
++     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst rstb step stepb
++     xp xn xp xn cm cm vdd vss integ1
+.ends integ1_top

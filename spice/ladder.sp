@@ -16,7 +16,7 @@ xistp stepb step_en vdd vss                                     sg13g2_inv_1
 * integrators
 xi1   inp inn v2p v2n outp outn vrefp vrefn v1p v1n vcm vcmi
 +     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst_int rstb step_en stepb
-+     x1p x1n x1p x1n cm1 cm1 vdd vss integ1
++     vdd vss integ1_top
 xi2   v1p v1n outp outn v2p v2n vcm vcmi
 +     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst_int rstb
 +     x2p x2n x2p x2n cm2 cm2 vdd vss integ2

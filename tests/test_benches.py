@@ -129,35 +129,54 @@ def test_thd_missing_file(tmp_path):
 # Start-up
 # ----------------------------------------------------------------------------
 
-def _startup(tau_bias, tau_cm, offset_cm=0.0):
-    time, phase1, _ = _phases(10e-6, step=5e-9, start=2e-6)
+def _startup(tau_bias, tau_cm, offsets=(0.0, 0.0, 0.0), hold_step=0.0):
+    """Biases and common modes settling after the ramp; each output sits
+    hold_step higher in phase 2 than in phase 1."""
+    time, phase1, phase2 = _phases(10e-6, step=5e-9, start=2e-6)
     settle = np.clip(time - 2e-6, 0, None)
     bias = 0.5 * (1 - np.exp(-settle / tau_bias)) + 0.2
     vcm = np.full_like(time, 0.6)
-    cm = 0.6 + offset_cm + 0.3 * np.exp(-settle / tau_cm)
-    columns = [phase1] + [bias] * 5 + [vcm] + [cm] * 3
+    in_phase2 = phase2 > 0.6
+    outputs = [0.6 + offset + 0.3 * np.exp(-settle / tau_cm) + hold_step * in_phase2
+               for offset in offsets]
+    columns = [phase1, phase2] + [bias] * 5 + [vcm] + outputs
     return np.column_stack([time] + columns)
 
 
 def test_startup_settle_time():
     # bias within 5 % of 0.7 V: 0.5 exp(-t / tau) < 0.035; common mode 0.3 exp(-t / tau) < 0.02
-    (name, value), offset = startup_post.settle_us(_startup(0.5e-6, 0.2e-6))
+    (name, value), static = startup_post.settle_us(_startup(0.5e-6, 0.2e-6))
     expected = 0.5 * np.log(0.5 / 0.035)
     assert name.startswith("vb") or name == "vcmi"
     assert value == pytest.approx(expected, abs=0.26)
-    assert offset == pytest.approx(0.0, abs=1e-3)
+    assert all(abs(error) < 1e-3 for error in static.values())
 
 
 def test_startup_picks_the_slower_in_both_orders():
     (name_a, slow_cm), _ = startup_post.settle_us(_startup(0.2e-6, 1.0e-6))
     (name_b, slow_bias), _ = startup_post.settle_us(_startup(1.0e-6, 0.2e-6))
-    assert name_a.startswith("cm") and slow_cm == pytest.approx(1.0 * np.log(0.3 / 0.02), abs=0.26)
-    assert not name_b.startswith("cm") and slow_bias == pytest.approx(1.0 * np.log(0.5 / 0.035), abs=0.26)
+    assert name_a.startswith("int") and slow_cm == pytest.approx(1.0 * np.log(0.3 / 0.02), abs=0.26)
+    assert not name_b.startswith("int") and slow_bias == pytest.approx(1.0 * np.log(0.5 / 0.035), abs=0.26)
 
 
-def test_startup_reports_common_mode_offset():
-    _, offset = startup_post.settle_us(_startup(0.2e-6, 0.2e-6, offset_cm=0.024))
-    assert offset == pytest.approx(24.0, abs=0.1)
+def test_startup_judges_common_mode_against_vcm():
+    # 24 mV above vcm never settles within 20 mV: the whole record is returned
+    (name, value), static = startup_post.settle_us(_startup(0.2e-6, 0.2e-6, offsets=(0.0, 0.024, -0.003)))
+    assert name == "int2" and value == pytest.approx(8.0, abs=0.3)
+    assert static["int2"] == pytest.approx(0.024, abs=1e-4)
+    assert static["int3"] == pytest.approx(-0.003, abs=1e-4)
+
+
+def test_startup_common_mode_worst_phase_in_both_orders():
+    _, up = startup_post.settle_us(_startup(0.2e-6, 0.2e-6, offsets=(0.002,) * 3, hold_step=0.010))
+    _, down = startup_post.settle_us(_startup(0.2e-6, 0.2e-6, offsets=(0.012,) * 3, hold_step=-0.010))
+    assert up["int1"] == pytest.approx(0.012, abs=1e-4)
+    assert down["int1"] == pytest.approx(0.012, abs=1e-4)
+
+
+def test_startup_missing_file_fails(tmp_path):
+    with pytest.raises(startup_post.measure.MeasureError):
+        startup_post.figures(tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -196,37 +215,199 @@ def test_integrator_error_known_residual():
 # Test mode
 # ----------------------------------------------------------------------------
 
-def _test_cycle(pulses_with_step, runs_on=False):
-    """One test cycle: step_en high from period 0; the clock stops after the given count."""
-    time, phase1, phase2 = _phases(22e-6)
-    step = np.where(time > 1e-9, 1.2, 0.0)
+def _test_cycle(pulses_with_step, runs_on=False, step=0.5e-9):
+    """One test cycle: step_en high from period 0; the clock stops after the given count.
+
+    Early phases fall 2 ns ahead of their phases. Each virtual ground ramps
+    with time and jumps by 10 mV for 5 ns after every early-phase fall, so a
+    read at the wrong edge or after the kick shows.
+    """
+    time = np.arange(0.0, 22e-6, step)
+    position = time % PERIOD
+    phase1 = np.where((position > 5e-9) & (position < 120e-9), 1.2, 0.0)
+    phase2 = np.where((position > 130e-9) & (position < 245e-9), 1.2, 0.0)
+    early1 = np.where((position > 5e-9) & (position < 118e-9), 1.2, 0.0)
+    early2 = np.where((position > 130e-9) & (position < 243e-9), 1.2, 0.0)
     if not runs_on:
-        stop = pulses_with_step * PERIOD
-        phase1 = np.where(time < stop, phase1, 0.0)
-        phase2 = np.where(time < stop, phase2, 0.0)
-    held = np.full_like(time, 0.2)
-    vref = np.full_like(time, 0.4)
-    columns = [phase1, phase2, phase1, phase2, step, np.ones_like(time), held, vref]
-    return time, columns
+        running = time < pulses_with_step * PERIOD
+        phase1, phase2, early1, early2 = (line * running for line in (phase1, phase2, early1, early2))
+    kick = np.where(((position >= 118e-9) & (position < 123e-9))
+                    | ((position >= 243e-9) & (position < 248e-9)), 10e-3, 0.0)
+    ramp = 1e3 * time
+    waves = {
+        "phase1": phase1, "phase2": phase2, "early1": early1, "early2": early2,
+        "step": np.where(time > 1e-9, 1.2, 0.0), "test": np.ones_like(time),
+        "pins": np.full_like(time, 0.2), "vref": np.full_like(time, 0.4),
+        "vg1": 1e-3 * ramp + kick, "vg2": 2e-3 * ramp + kick, "vg3": -1e-3 * ramp - kick,
+        "out1": np.full_like(time, 0.21), "out2": np.full_like(time, 0.22), "out3": np.full_like(time, 0.23),
+    }
+    assert list(waves) == list(testmode_post.VECTORS)
+    return time, waves
 
 
 def test_testmode_counts_transfers():
-    time, columns = _test_cycle(64)
-    cycle = testmode_post.judge_cycle(time, columns, 0.0, 21.9e-6, 0.6)
+    time, waves = _test_cycle(64)
+    cycle = testmode_post.judge_cycle(time, waves, 0.0, 21.9e-6, 0.6)
     assert cycle["transfers"] == 64
     assert cycle["pulses_after_stop"] == 0
+    assert cycle["stop"] == pytest.approx(63 * PERIOD + 245e-9, abs=1e-9)
+    assert cycle["read"] == pytest.approx(cycle["stop"] + 2e-6)
     short = testmode_post.judge_cycle(time, _test_cycle(63)[1], 0.0, 21.9e-6, 0.6)
     assert short["transfers"] == 63
 
 
 def test_testmode_clock_not_held():
-    time, columns = _test_cycle(64, runs_on=True)
-    cycle = testmode_post.judge_cycle(time, columns, 0.0, 21.9e-6, 0.6)
+    time, waves = _test_cycle(64, runs_on=True)
+    cycle = testmode_post.judge_cycle(time, waves, 0.0, 21.9e-6, 0.6)
     assert cycle["transfers"] > 64
     assert cycle["pulses_after_stop"] > 0
 
 
-def test_testmode_needs_three_cycles():
+def test_testmode_counts_cycles():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
-        testmode_post.cycles(time, np.zeros(11), 0.6)
+        testmode_post.cycles(time, np.zeros(11), 0.6, 1)
+    test = np.where((time > 0.2e-6) & (time < 0.8e-6), 1.2, 0.0)
+    (start, end), = testmode_post.cycles(time, test, 0.6, 1)
+    assert start == pytest.approx(0.2e-6, abs=0.1e-6) and end == pytest.approx(0.8e-6, abs=0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        testmode_post.cycles(time, test, 0.6, 3)
+
+
+def test_testmode_reads_outputs_directly():
+    time, waves = _test_cycle(64)
+    assert testmode_post.held_direct(time, waves, 17e-6) == pytest.approx((0.21, 0.22, 0.23))
+
+
+def test_vg_errors_at_last_integrating_edge():
+    # integrators 1 and 3 open on the last fall of p1e, integrator 2 on p2e,
+    # all inside the 64th period; each is read 1 ns ahead of its fall
+    time, waves = _test_cycle(64)
+    stop = testmode_post.judge_cycle(time, waves, 0.0, 21.9e-6, 0.6)["stop"]
+    errors = testmode_post.vg_errors(time, waves, stop, 0.6)
+    edge1 = 63 * PERIOD + 118e-9 - 1e-9
+    edge2 = 63 * PERIOD + 243e-9 - 1e-9
+    assert errors[1] == pytest.approx(1e-3 * 1e3 * edge1, rel=1e-4)
+    assert errors[2] == pytest.approx(2e-3 * 1e3 * edge2, rel=1e-4)
+    assert errors[3] == pytest.approx(-1e-3 * 1e3 * edge1, rel=1e-4)
+
+
+def test_vg_errors_need_an_edge():
+    time, waves = _test_cycle(64)
+    waves["early2"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        testmode_post.vg_errors(time, waves, 16e-6, 0.6)
+
+
+def _round_table():
+    return ldi.RatioTable(ci1=4.0, cin=1.0, ct1=1.0, c21=1.0, cf1=0.5, ctest=1.0,
+                          ci2=4.0, c12=1.0, c32=1.0,
+                          ci3=6.0, c23=1.0, ct3=0.5, cf3=9.0)
+
+
+def test_vg_bounds_from_switched_capacitors():
+    # a tenth of 6 mV, times Ci over the switched capacitors; feedthroughs stay
+    bounds = testmode_post.vg_bounds(_round_table(), (0.2, 0.2, 0.2))
+    assert bounds[1] == pytest.approx(0.6e-3 * 4 / 4)
+    assert bounds[2] == pytest.approx(0.6e-3 * 4 / 2)
+    assert bounds[3] == pytest.approx(0.6e-3 * 6 / 1.5)
+    # under 5 mV / 3 % the allowance is 5 mV
+    low = testmode_post.vg_bounds(_round_table(), (0.1, -0.1, 0.1))
+    assert low[1] == pytest.approx(0.5e-3) and low[2] == pytest.approx(1.0e-3)
+
+
+def _run(selected, held, predicted, vg_error, vg_ratio, transfers=64, after=0, cpu=100.0):
+    return {"selected": selected, "held": held, "predicted": predicted, "transfers": transfers,
+            "pulses_after_stop": after, "vg_error": vg_error, "vg_ratio": vg_ratio, "cpu_s": cpu}
+
+
+def test_bench_figures_pick_worst_in_both_orders():
+    runs = [
+        _run(1, 0.206, 0.2, {1: 1e-4, 2: -3e-4, 3: 2e-4}, {1: 0.1, 2: 0.3, 3: 0.2}),
+        _run(2, 0.2, 0.2, {1: -5e-4, 2: 1e-4, 3: 1e-4}, {1: 0.9, 2: 0.1, 3: 0.1}, transfers=63),
+        _run(3, 0.19, 0.2, {1: 1e-4, 2: 1e-4, 3: -7e-4}, {1: 0.1, 2: 0.1, 3: 0.5}, after=2, cpu=400.0),
+    ]
+    for order in (runs, runs[::-1]):
+        figures = testmode_post.bench_figures(order, 20.0)
+        assert figures["held_ratio_int1"] == pytest.approx(1.0)
+        assert figures["held_ratio_int3"] == pytest.approx(10e-3 / 6e-3)
+        assert figures["vg_err_int1_mv"] == pytest.approx(0.5)
+        assert figures["vg_err_int2_mv"] == pytest.approx(0.3)
+        assert figures["vg_err_int3_mv"] == pytest.approx(0.7)
+        assert figures["vg_err_max_ratio"] == pytest.approx(0.9)
+        assert (figures["transfers_min"], figures["transfers_max"]) == (63, 64)
+        assert figures["pulses_after_stop"] == 2
+        assert figures["speed_s_per_us"] == pytest.approx(600.0 / 60.0)
+
+
+def test_bench_figures_need_each_integrator_once():
+    run = _run(1, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0})
+    with pytest.raises(measure.MeasureError):
+        testmode_post.bench_figures([run, run, dict(run, selected=3)], 20.0)
+
+
+def test_bench_figures_reject_nan():
+    runs = [_run(n, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}) for n in (1, 2, 3)]
+    runs[1]["held"] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        testmode_post.bench_figures(runs, 20.0)
+
+
+def test_run_figures_from_waveform_file(tmp_path):
+    time, waves = _test_cycle(64, step=1e-9)
+    # one cycle: test high from 0.1 us to 21.9 us
+    waves["test"] = np.where((time > 0.1e-6) & (time < 21.9e-6), 1.2, 0.0)
+    _write(tmp_path / testmode_post.WAVEFORMS, time, *waves.values())
+    (tmp_path / "run.log").write_text("cpu_s = 30\n")
+    run = testmode_post.run_figures(tmp_path, 2, ldi.design())
+    assert run["held"] == pytest.approx(0.2)
+    assert run["predicted"] == pytest.approx(ldi.held_levels(ldi.design(), 0.4)[1])
+    assert run["transfers"] == 64 and run["cpu_s"] == 30
+
+
+def test_run_figures_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        testmode_post.run_figures(tmp_path, 1, ldi.design())
+
+
+# ----------------------------------------------------------------------------
+# SPICE levels of a command deck
+# ----------------------------------------------------------------------------
+
+def test_command_levels_leave_out_netlist_cells(tmp_path):
+    every = [path.name for path in post_common.level_files()]
+    assert every == ["branch.sp", "integ1.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota_fc a b\n.ends\n")
+    assert [path.name for path in post_common.command_levels(netlist)] == every
+    netlist.write_text(".subckt ota_fc a b\n.ends\n.SUBCKT INTEG1 a b\n.ends\n")
+    assert [path.name for path in post_common.command_levels(netlist)] == [
+        "branch.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
+
+
+def test_command_levels_missing_netlist(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post_common.command_levels(tmp_path / "cells.spice")
+
+
+# ----------------------------------------------------------------------------
+# Amplifier operating point
+# ----------------------------------------------------------------------------
+
+import ota_loop_post  # noqa: E402
+
+
+def test_ota_loop_counts_fallbacks(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\nNote: Transient op started\n"
+                                      "Note: Transient op finished successfully\nDoing analysis\n")
+    assert ota_loop_post.fallbacks(tmp_path) == {"op_fallbacks": 1}
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\nNote: Dynamic gmin stepping completed\n")
+    assert ota_loop_post.fallbacks(tmp_path) == {"op_fallbacks": 0}
+
+
+def test_ota_loop_empty_log_fails(tmp_path):
+    with pytest.raises(ota_loop_post.measure.MeasureError):
+        ota_loop_post.fallbacks(tmp_path)
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(ota_loop_post.measure.MeasureError):
+        ota_loop_post.fallbacks(tmp_path)

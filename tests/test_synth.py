@@ -2,6 +2,7 @@
 # test_synth.py  -  ratio table, ideal response and drawn capacitors
 # ============================================================================
 
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -106,13 +107,13 @@ def test_cmim_square_round_trip():
 # Drawn capacitors against the table
 # ----------------------------------------------------------------------------
 
-BANKS = {"capbank1": "ci1", "capbank2": "ci2", "capbank3": "ci3"}
+BANKS = ("capbank1", "capbank2", "capbank3")
 
 
 def _drawn():
     drawn = {}
     for bank in BANKS:
-        drawn.update(netlist.read_cmim(ROOT / "build" / "netlist" / f"{bank}.spice"))
+        drawn.update(netlist.bank_capacitors(ROOT / "build" / "netlist" / f"{bank}.spice"))
     return drawn
 
 
@@ -121,11 +122,39 @@ def test_netlist_matches_table(table):
     for name, integrating, feedthrough in table.BRANCHES:
         tolerance = 5e-3 if feedthrough else 1e-3
         for side in "pn":
-            ratio = drawn[f"C{name}_{side}"] / drawn[f"C{integrating}_{side}"]
+            ratio = drawn[f"{name}_{side}"] / drawn[f"{integrating}_{side}"]
             assert ratio == pytest.approx(table.ratio(name), rel=tolerance), f"{name}_{side}"
     for name in ("ci1", "ci2", "ci3"):
         for side in "pn":
-            assert drawn[f"C{name}_{side}"] == pytest.approx(getattr(table, name), rel=1e-3)
+            assert drawn[f"{name}_{side}"] == pytest.approx(getattr(table, name), rel=1e-3)
+
+
+def test_capbank1_is_units(table):
+    devices = netlist.read_cmim(ROOT / "build" / "netlist" / "capbank1.spice")
+    splits = {split.cap: split for split in synth.read_units(ROOT / "layout" / "capunits.csv")}
+    for device in devices:
+        split = splits[device.plus[:-3]]
+        if device.w_um == pytest.approx(split.unit_um) == device.l_um:
+            assert device.m == split.units, device.name
+        else:
+            assert (device.w_um, device.l_um, device.m) == \
+                pytest.approx((split.rect_w_um, split.rect_l_um, 1)), device.name
+    assert len(devices) == 2 * sum(1 + (split.rect_w_um > 0) for split in splits.values())
+
+
+def test_netlist_reader_sums_copies_and_instances(tmp_path):
+    bank = tmp_path / "bank.spice"
+    bank.write_text(".subckt bank a_pt a_pb\n"
+                    "XC1 a_pt a_pb cap_cmim w=8.11u l=8.11u m=3\n"
+                    "XC2 a_pt a_pb cap_cmim\n+ w=4.91e-6 l=23.38u\n"
+                    "XC3 d d cap_cmim w=8.11u l=8.11u\n"
+                    ".ends\n")
+    expected = 3 * ldi.cmim_pf(8.11, 8.11) + ldi.cmim_pf(4.91, 23.38)
+    assert netlist.bank_capacitors(bank) == {"a_p": pytest.approx(expected, rel=1e-12)}
+    # a plate swap is no bank capacitor
+    bank.write_text(".subckt bank a_pt a_pb\nXC1 a_pb a_pt cap_cmim w=8u l=8u\n.ends\n")
+    with pytest.raises(ValueError):
+        netlist.bank_capacitors(bank)
 
 
 def test_netlist_reader_fails_on_missing_file(tmp_path):
@@ -133,8 +162,73 @@ def test_netlist_reader_fails_on_missing_file(tmp_path):
         netlist.read_cmim(tmp_path / "absent.spice")
 
 
-def test_netlist_reader_fails_on_garbled_line(tmp_path):
+@pytest.mark.parametrize("line", [
+    "XC1 a cap_cmim w=1u",
+    "XC1 a b cap_cmim w=1u",
+    "XC1 a b cap_cmim w=1u l=2x3",
+    "XC1 a b cap_cmim w=1u l=2u m",
+])
+def test_netlist_reader_fails_on_garbled_line(tmp_path, line):
     garbled = tmp_path / "bad.spice"
-    garbled.write_text(".subckt bad a b\nXC1 a cap_cmim w=1u\n.ends\n")
+    garbled.write_text(f".subckt bad a b\n{line}\n.ends\n")
     with pytest.raises(ValueError):
         netlist.read_cmim(garbled)
+
+
+# ----------------------------------------------------------------------------
+# Unit capacitors of integrator 1
+# ----------------------------------------------------------------------------
+
+def test_units_meet_table(table):
+    splits = synth.split_units(table)
+    errors = synth.unit_errors(splits)
+    for cap, error in errors.items():
+        assert abs(error) < (0.5 if cap == "cf1" else 0.1), cap
+    assert synth.unit_failures(splits) == []
+    assert {split.cap: split.units for split in splits} == \
+        {"ci1": 32, "cin": 10, "ct1": 8, "c21": 10, "cf1": 1, "ctest": 10}
+
+
+def test_rectangles_keep_unit_perimeter_per_area(table):
+    for split in synth.split_units(table):
+        if not split.rect_w_um:
+            continue
+        side = split.unit_um
+        area = split.rect_w_um * split.rect_l_um
+        assert side ** 2 < area < 2 * side ** 2
+        perimeter_per_area = 2 * (split.rect_w_um + split.rect_l_um) / area
+        assert perimeter_per_area == pytest.approx(4 / side, rel=5e-3)
+        # on the 10 nm grid, since the generator draws about the centre
+        for length in (split.rect_w_um, split.rect_l_um):
+            assert abs(length * 100 - round(length * 100)) < 1e-6
+
+
+def test_a_whole_unit_off_fails(table):
+    splits = synth.split_units(table)
+    short = [replace(split, units=split.units - 1) if split.cap == "cin" else split for split in splits]
+    assert synth.unit_errors(short)["cin"] == pytest.approx(-10.0, abs=0.01)
+    assert any("cin" in reason for reason in synth.unit_failures(short))
+
+
+def test_unit_file_is_current(table, tmp_path):
+    fresh = tmp_path / "capunits.csv"
+    synth.write_units(synth.split_units(table), fresh)
+    committed = (ROOT / "layout" / "capunits.csv").read_text().splitlines()
+    assert fresh.read_text().splitlines()[1:] == committed[1:]
+    assert committed[0].startswith("# generated by python3 -m model.synth --units")
+
+
+def test_unit_file_reader_fails_on_garbled_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        synth.read_units(tmp_path / "absent.csv")
+    garbled = tmp_path / "bad.csv"
+    garbled.write_text("# generated\ncap,units\nci1,32\n")
+    with pytest.raises(ValueError):
+        synth.read_units(garbled)
+
+
+def test_schematic_is_current():
+    sys.path.insert(0, str(ROOT / "xschem"))
+    import capbank1
+    splits = synth.read_units(ROOT / "layout" / "capunits.csv")
+    assert capbank1.schematic(splits) == (ROOT / "xschem" / "capbank1.sch").read_text()

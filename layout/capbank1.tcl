@@ -1,0 +1,310 @@
+# ============================================================================
+# capbank1.tcl  -  common-centroid capacitor array of integrator 1
+# ============================================================================
+# Units sit on a 10 um grid, columns c = -6..-1, 1..6 and rows k = -9..9,
+# with one ring of dummies on c = +-6 and k = +-9. The p units fill the
+# upper-left and lower-right quadrants and the n units their mirror images,
+# so each capacitor of either half has its centroid at the array's centre.
+#
+# Top-plate tracks on TopMetal2 cross other capacitors' top plates, which
+# all sit at a virtual ground or at vcmi, so no signal couples through them.
+# Bottom plates are routed on Metal4 under the Metal5 plates, which shield
+# them from the top plates.
+#
+# The dummies form one net of shorted devices that floats here. integ1 must
+# tie it to vss, for example from Metal4 through Via4 onto the ring's Metal5.
+
+set here [file dirname [file normalize [info script]]]
+
+set pitch 10.0
+set caps {ci1 cin ct1 c21 cf1 ctest}
+
+# Quadrant rows, upper-left (p), columns c = -5..-1. A name ending in ^ is a
+# unit joined on both plates to its neighbour toward the band.
+set quadrant {
+    2 {ci1   ci1   ci1   ci1   ci1}
+    3 {cin   cin   cin   cin   cin}
+    4 {ci1   ci1   ci1   ci1   ci1}
+    5 {c21   c21   c21   c21   c21}
+    6 {ctest ctest ctest ctest ctest}
+    7 {ci1   ci1   ci1   ci1   ci1}
+    8 {ct1   ct1   ct1   ct1   ci1^}
+}
+
+# Band k = -1..1, left half (p): each rectangle and its column; the odd unit,
+# its column, row and the column of the rectangle it is joined to; dummies
+set band_rects {ct1 -1 ci1 -2 cf1 -3}
+set band_units {cf1 -4 0 -3}
+set band_dummies {{-4 1} {-4 -1} {-5 1} {-5 0} {-5 -1}}
+
+# TopMetal2 track heights and Metal4 track pitch, in a row and in the band
+set row_top  {2.05 -2.05}
+set band_top {10.25 6.15 2.05 -2.05 -6.15 -10.25}
+set row_m4   1.5
+set band_m4  3.0
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc um {x} {
+    return [format %.3fum [expr {round($x * 200.0) / 200.0}]]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc paint_at {layer x y w h} {
+    paint_box $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+                     [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# TopVia2 onto a top plate, TopVia1 onto Metal5, Via4 and Via3
+proc via_tm2 {x y} { paint_at via6 $x $y 1.9 1.9 }
+proc via_tm1 {x y} { paint_at m6 $x $y 1.26 1.26; paint_at via5 $x $y 0.62 0.62 }
+proc via_m4  {x y} { paint_at via4 $x $y 0.3 0.3 }
+proc via_m3  {x y} { paint_at via3 $x $y 0.3 0.3 }
+
+proc column_x {c} {
+    return [expr {$::pitch * $c - 0.5 * $::pitch * ($c > 0 ? 1 : -1)}]
+}
+
+# ----------------------------------------------------------------------------
+# Units and rectangles from the synthesis
+# ----------------------------------------------------------------------------
+
+set units {}
+set fh [open [file join $here capunits.csv]]
+foreach line [split [read $fh] \n] {
+    if {$line eq "" || [string index $line 0] eq "#" || [string match cap,* $line]} continue
+    lassign [split $line ,] cap count side rect_w rect_l
+    dict set units $cap [list $count $side $rect_w $rect_l]
+}
+close $fh
+if {[dict keys $units] ne $caps} {
+    error "capunits.csv holds [dict keys $units], not $caps"
+}
+
+drc off
+cellname create capbank1
+load capbank1
+
+proc make_cap {name w l} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 0]
+    cellname rename $cell $name
+    load capbank1
+    return $name
+}
+
+set side [lindex [dict get $units ci1] 1]
+set unit_cell [make_cap capbank1_unit $side $side]
+set half_unit [expr {$side / 2.0 + 0.6}]
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+# Each device: cap side c k cell half-width half-height joined-to
+
+set devices {}
+proc place {cap half c k cell hw hh {join ""}} {
+    lappend ::devices [list $cap $half $c $k $cell $hw $hh $join]
+}
+
+foreach {k row} $quadrant {
+    foreach cap $row c {-5 -4 -3 -2 -1} {
+        set joined [string match *^ $cap]
+        set cap [string trimright $cap ^]
+        foreach {half cc kk} [list p $c $k n [expr {-$c}] $k p [expr {-$c}] [expr {-$k}] n $c [expr {-$k}]] {
+            set join [expr {$joined ? [list $cc [expr {$kk - ($kk > 0 ? 1 : -1)}]] : ""}]
+            place $cap $half $cc $kk $unit_cell $half_unit $half_unit $join
+        }
+    }
+}
+
+foreach {cap c} $band_rects {
+    lassign [dict get $units $cap] count side rect_w rect_l
+    set cell [make_cap capbank1_rect_$cap $rect_w $rect_l]
+    set hw [expr {$rect_w / 2.0 + 0.6}]
+    set hh [expr {$rect_l / 2.0 + 0.6}]
+    place $cap p $c 0 $cell $hw $hh
+    place $cap n [expr {-$c}] 0 $cell $hw $hh
+}
+foreach {cap c k partner} $band_units {
+    place $cap p $c $k $unit_cell $half_unit $half_unit [list $partner $k]
+    place $cap n [expr {-$c}] $k $unit_cell $half_unit $half_unit [list [expr {-$partner}] $k]
+}
+
+set dummies $band_dummies
+foreach d $band_dummies { lappend dummies [list [expr {-[lindex $d 0]}] [lindex $d 1]] }
+for {set k -9} {$k <= 9} {incr k} { lappend dummies [list -6 $k] [list 6 $k] }
+foreach c {-5 -4 -3 -2 -1 1 2 3 4 5} { lappend dummies [list $c -9] [list $c 9] }
+foreach d $dummies { place dummy - {*}$d $unit_cell $half_unit $half_unit }
+
+# counts against the synthesis
+foreach cap $caps {
+    lassign [dict get $units $cap] count
+    foreach half {p n} {
+        set placed 0
+        foreach d $devices {
+            if {[lindex $d 0] eq $cap && [lindex $d 1] eq $half && [lindex $d 4] eq $unit_cell} { incr placed }
+        }
+        if {$placed != $count} { error "$cap $half: $placed units placed, $count in capunits.csv" }
+    }
+}
+
+foreach d $devices {
+    lassign $d cap half c k cell
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um [column_x $c]] [um [expr {$pitch * $k}]]
+}
+
+# ----------------------------------------------------------------------------
+# Joints between neighbours on one net
+# ----------------------------------------------------------------------------
+# A joint fills the gap on Metal5 and TopMetal1. Dummy joints also short top
+# to bottom through TopVia1 in the gap, so every dummy is one shorted device.
+
+proc device_at {c k} {
+    foreach d $::devices {
+        if {[lindex $d 2] == $c && [lindex $d 3] == $k} { return $d }
+    }
+    error "no device at column $c, row $k"
+}
+
+# Each piece overlaps 0.4 um into both top plates, which stop 0.8 um inside
+# the Metal5 plate.
+proc joint {c1 k1 c2 k2 short} {
+    lassign [device_at $c1 $k1] - - - - - hw1 hh1
+    lassign [device_at $c2 $k2] - - - - - hw2 hh2
+    set x1 [column_x $c1]; set y1 [expr {$::pitch * $k1}]
+    set x2 [column_x $c2]; set y2 [expr {$::pitch * $k2}]
+    if {$x1 > $x2 || $y1 > $y2} {
+        lassign [list $x2 $y2 $hw2 $hh2 $x1 $y1 $hw1 $hh1] x1 y1 hw1 hh1 x2 y2 hw2 hh2
+    }
+    if {$k1 == $k2} {
+        set a [expr {$x1 + $hw1 - 1.2}]; set b [expr {$x2 - $hw2 + 1.2}]
+        set box [list $a [expr {$y1 - 1.5}] $b [expr {$y1 + 1.5}]]
+        set mid [list [expr {($x1 + $hw1 + $x2 - $hw2) / 2.0}] $y1]
+    } else {
+        set a [expr {$y1 + $hh1 - 1.2}]; set b [expr {$y2 - $hh2 + 1.2}]
+        set box [list [expr {$x1 - 1.5}] $a [expr {$x1 + 1.5}] $b]
+        set mid [list $x1 [expr {($y1 + $hh1 + $y2 - $hh2) / 2.0}]]
+    }
+    paint_box m5 {*}$box
+    paint_box m6 {*}$box
+    if {$short} { paint_at via5 {*}$mid 0.62 0.62 }
+}
+
+foreach d $devices {
+    lassign $d cap half c k cell hw hh join
+    if {$join ne ""} { joint $c $k {*}$join 0 }
+}
+foreach d $dummies {
+    lassign $d c k
+    foreach n [list [list [expr {$c == -1 ? 1 : $c + 1}] $k] [list $c [expr {$k + 1}]]] {
+        if {$n in $dummies} { joint $c $k {*}$n 1 }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Bus lines
+# ----------------------------------------------------------------------------
+# West: top plates on Metal5, virtual-ground lines outermost. East: bottom
+# plates on Metal3. Every line spans the array's height.
+
+set y_top [expr {9 * $pitch + $half_unit}]
+set west_order {cin_p cin_n ct1_p ct1_n c21_p c21_n ctest_p ctest_n cf1_p cf1_n ci1_p ci1_n}
+set east_order $west_order
+set x_ring [expr {6 * $pitch - 0.5 * $pitch + $half_unit}]
+foreach net $west_order {
+    dict set west_x $net [expr {-$x_ring - 3.35 - 1.6 * [lsearch $west_order $net]}]
+    dict set east_x $net [expr {$x_ring + 1.35 + 1.2 * [lsearch $east_order $net]}]
+}
+
+# ----------------------------------------------------------------------------
+# Tracks
+# ----------------------------------------------------------------------------
+
+proc top_track {net y x_east} {
+    set xl [expr {[dict get $::west_x $net] + 1.3}]
+    paint_box m7 [expr {$xl - 0.95}] [expr {$y - 1.0}] [expr {$x_east + 0.95}] [expr {$y + 1.0}]
+    via_tm2 $xl $y
+    paint_box m6 [expr {$xl - 1.93}] [expr {$y - 0.95}] [expr {$xl + 0.95}] [expr {$y + 0.95}]
+    via_tm1 [expr {$xl - 1.3}] $y
+}
+
+proc bottom_track {net y x_west} {
+    set xl [dict get $::east_x $net]
+    paint_box m4 [expr {$x_west - 0.3}] [expr {$y - 0.3}] [expr {$xl + 0.3}] [expr {$y + 0.3}]
+    via_m3 $xl $y
+}
+
+# routing rows: the band (k = 0) and every quadrant row; nets in the order
+# of their westmost piece
+foreach k {-8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8} {
+    set y0 [expr {$pitch * $k}]
+    set routed {}
+    foreach d $devices {
+        lassign $d cap half c k2 cell hw hh join
+        if {$k2 != $k || $cap eq "dummy" || $join ne ""} continue
+        dict lappend routed ${cap}_$half [list [column_x $c] $hw]
+    }
+    set order {}
+    dict for {net pieces} $routed {
+        lappend order [list $net [tcl::mathfunc::min {*}[lmap p $pieces {lindex $p 0}]]]
+    }
+    set nets [lmap n [lsort -real -index 1 $order] {lindex $n 0}]
+    set heights [expr {$k == 0 ? $band_top : $row_top}]
+    if {[llength $nets] > [llength $heights]} { error "row $k needs [llength $nets] top tracks" }
+    set spacing [expr {$k == 0 ? $band_m4 : $row_m4}]
+
+    foreach net $nets dy [lrange $heights 0 [expr {[llength $nets] - 1}]] {
+        set xs [lsort -real [lmap p [dict get $routed $net] {lindex $p 0}]]
+        top_track $net [expr {$y0 + $dy}] [lindex $xs end]
+        foreach x $xs { via_tm2 $x [expr {$y0 + $dy}] }
+    }
+    set i 0
+    foreach net $nets {
+        set y [expr {$y0 + ((([llength $nets] - 1) / 2.0) - $i) * $spacing}]
+        set pieces [lsort -real -index 0 [dict get $routed $net]]
+        lassign [lindex $pieces 0] x_first hw_first
+        bottom_track $net $y [expr {$x_first - $hw_first + 0.3}]
+        foreach p $pieces {
+            lassign $p x hw
+            via_m4 [expr {$x - $hw + 0.3}] $y
+        }
+        incr i
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+# Numbered in the order of the subcircuit line: ci1_pt ci1_pb ci1_nt ...
+
+set index 1
+foreach cap $caps {
+    foreach half {p n} {
+        set net ${cap}_$half
+        set xw [dict get $west_x $net]
+        set xe [dict get $east_x $net]
+        paint_box m5 [expr {$xw - 0.4}] -$y_top [expr {$xw + 0.4}] $y_top
+        paint_box m3 [expr {$xe - 0.3}] -$y_top [expr {$xe + 0.3}] $y_top
+        paint_box m5 [expr {$xw - 0.4}] [expr {$y_top - 1.0}] [expr {$xw + 0.4}] $y_top
+        label ${cap}_${half}t c m5
+        port make $index
+        incr index
+        paint_box m3 [expr {$xe - 0.3}] [expr {$y_top - 1.0}] [expr {$xe + 0.3}] $y_top
+        label ${cap}_${half}b c m3
+        port make $index
+        incr index
+    }
+}
+
+select top cell
+writeall force capbank1 capbank1_unit capbank1_rect_ci1 capbank1_rect_ct1 capbank1_rect_cf1
+gds write capbank1
+quit -noprompt
