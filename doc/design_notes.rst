@@ -78,6 +78,15 @@ the corner named.
    point takes the fallback. A 20 us transient from the operating point
    moves no measured node by more than 0.0001 mV at ss_cold.
 
+1.10 Cascode headroom under its budget when hot at low supply
+   Cause: the cascode biases track the devices poorly at high temperature,
+   so at 1.08 V and 85 C one device of the output stack has 3 mV of
+   saturation margin on slow and -3.4 mV on fast at the end of the output
+   range, against 50 mV in the plan (doc/crossings.rst).
+   Fix: none yet. The gain at the range ends still holds 60.8 dB there, so
+   the 60 dB budget is met at every crossing, but with little margin for
+   mismatch; the item stands in ``signoff/pending``.
+
 2 Benches
 ---------
 

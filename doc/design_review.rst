@@ -57,16 +57,19 @@ built yet, the item stands in ``signoff/pending``.
      - medium
      - Power from the response run, offsets read 8 us after the ramp,
        faults aimed at short benches, 800 us of whole-filter transient.
-     - Every whole-filter bench prints ``cpu_s``; the measured speed is in
-       the README.
+     - Every whole-filter bench prints ``cpu_s``; the measured speed, the
+       time of the whole ``.ci/run`` and the CPU-minutes of each
+       configuration are in the README. The test mode runs its three cycles
+       side by side in one command bench.
    * - 5
      - Each held level carries about 3 mV of offset sigma against a 6 mV
        allowance.
      - medium
      - The production procedure runs the sequence twice with vrefp and
        vrefn swapped and judges half the difference.
-     - Not built yet: the make target with five mismatch seeds in both
-       passes comes with the error model.
+     - ``make twopass`` (five mismatch seeds at tt in both vref
+       polarities, against the ideal levels until the model is built);
+       results in ``doc/twopass.rst``.
    * - 6
      - Sampling capacitors of 0.5 pF put the in-band noise over budget.
      - medium
@@ -89,8 +92,10 @@ built yet, the item stands in ``signoff/pending``.
        vcm while not selected.
      - testmode bench at every corner with the test pins starting at 0 V
        and the tester load in place, rows ``held_level_int1`` to
-       ``held_level_int3``. The virtual grounds are not probed at the last
-       early-phase edge yet; that probe stands in ``signoff/pending``.
+       ``held_level_int3``, and row ``test_vg_at_hold`` (each integrator's
+       virtual-ground error at the last early-phase edge before the hold,
+       over the bound that moves a held level by a tenth of its
+       allowance).
    * - 9
      - Minimum-length transmission gates at vcm are below threshold at
        ss_cold.
@@ -105,7 +110,9 @@ built yet, the item stands in ``signoff/pending``.
      - medium
      - Bias and output common mode settle within 4 us of the ramp; every
        whole-filter run starts from a ramp with uic.
-     - startup bench at every corner, CMFB nodes starting at both rails.
+     - startup bench at every corner, CMFB nodes starting at both rails,
+       each output common mode judged against vcm where the next stage
+       samples it.
 
 2 Cases from the second review
 ------------------------------
@@ -135,8 +142,70 @@ the shortest run that shows it.
    * - 2
      - The phase-margin rows could pass on the schematic although the
        requirement is for the extracted amplifier.
-     - Held for the plan. Integrator 1 is not drawn yet, so both rows are
-       judged on the schematic for now and the extracted judgement stands
-       in ``signoff/pending``.
+     - Held for the plan. The switches, the CMFB and the capacitor array of
+       integrator 1 are drawn, but the OTA and the integrator are not, so
+       both rows are still judged on the schematic and the extracted
+       judgement stands in ``signoff/pending``.
      - Not built yet: the loop bench with the extracted ota_fc and cmfb_sc
        in all three integrators.
+
+3 Findings on the layout, model and logic plan
+-----------------------------------------------
+
+A review of the sections added for the drawn integrator, the model and the
+logic raised the findings below. Finding 13's held-level part comes with
+the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Terminations of 0.9718 and 1.0099 of a branch cannot be whole units;
+       the nearest count is off by 2 % or more and LVS would not see it.
+     - high
+     - Whole units of 99.96 fF and one rectangle of the unit's
+       perimeter-to-area ratio for each fractional capacitor, written by
+       the synthesis script into ``layout/capunits.csv``, from which the
+       schematic and the layout of capbank1 are made.
+     - ``tests/test_synth.py`` (units against the table, 0.1 % and 0.5 %
+       for the feedthrough); integ1 configuration, rows
+       ``capbank1_ratio_geometry`` and ``capbank1_feedthrough_geometry`` on
+       the extracted capbank1.
+   * - 12
+     - The time budget left out runs, and the landing came near 1,000 us.
+     - high
+     - Every run is budgeted; integ1 runs beside the ladder; the test mode
+       starts among the first.
+     - The README records the time of ``.ci/run`` and the CPU-minutes of
+       each configuration.
+   * - 13
+     - A command deck that includes the SPICE levels would simulate the
+       schematic integ1 under a drawn one.
+     - high
+     - Command decks include ``$SIGNOFF_NETLIST`` first and then only the
+       level files that define no cell in it.
+     - ``tests/test_command_decks.py``. The held-level part waits for the
+       model.
+   * - 14
+     - With a constant level on every input only the weighted sum of the
+       branches is seen.
+     - medium
+     - Each branch steps on a clock of its own, V3 steps for the
+       feedthrough, and least squares separates the charges with the
+       termination; V1 carries its ladder loads.
+     - integ1_step bench, row ``integ1_charge_transfer``;
+       ``tests/test_integ1_step.py`` recovers known unequal ratios.
+   * - 15
+     - Drawn as one net, the loop-break pairs would fail LVS and the loop
+       bench could not break the extracted loop.
+     - medium
+     - integ1 keeps the pairs apart; integ1_top holds the three straps and
+       is what the ladder uses.
+     - ``spice/integ1.sp`` (integ1 and integ1_top). LVS of both waits for
+       their layout, which stands in ``signoff/pending``.

@@ -130,8 +130,9 @@ The held level is read 2 us after the stop. With vrefp minus vrefn at
 
 ## 4 Tools and use
 
-The project needs ngspice 45, xschem, Icarus Verilog 13 and Python 3.11 with
-the packages in `requirements.txt`, on the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs ngspice 45, xschem, Icarus Verilog 13, Magic, netgen,
+KLayout and Python 3.11 with the packages in `requirements.txt`, on the
+IHP SG13G2 kit under `PDK_ROOT`.
 Sign-off is the machine's `signoff` command, which the project uses and does
 not contain. Only a run whose last line reads SIGNOFF PASS is signed off.
 
@@ -143,6 +144,10 @@ second passes the tests.
 make filter
 make test
 ```
+
+`make layout` draws the drawn cells of integrator 1 from the scripts in
+`layout/` into `build/layout/`, and `make twopass` runs the two-pass test
+mode on five mismatch seeds (section 3).
 
 CI runs `.ci/run`, which installs what it needs, builds the netlists and the
 sequencer from source, runs `make test`, and then `signoff run` on every
