@@ -46,6 +46,48 @@ def phase1_samples(folder: Path, name: str, vectors: int, start: float, count: i
     return [measure.sample(time, data[:, column], ends) for column in range(1, vectors)]
 
 
+# ----------------------------------------------------------------------------
+# SPICE levels of a command deck
+# ----------------------------------------------------------------------------
+
+LEVELS       = ROOT / "spice" / "levels.sp"
+LEVEL_LINE   = re.compile(r"^\.include\s+\$ROOT/(\S+)$", re.I)
+SUBCKT_LINE  = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+
+
+def subcircuits(path: Path) -> set[str]:
+    """Names, in lower case, of the subcircuits that a SPICE file defines."""
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing")
+    return {name.lower() for name in SUBCKT_LINE.findall(path.read_text())}
+
+
+def level_files() -> list[Path]:
+    """The files that spice/levels.sp includes, in its order."""
+    files = []
+    for number, line in enumerate(LEVELS.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = LEVEL_LINE.match(line)
+        if not match:
+            raise measure.MeasureError(f"{LEVELS}:{number}: not an include of a level: {line}")
+        files.append(ROOT / match[1])
+    if not files:
+        raise measure.MeasureError(f"{LEVELS} includes no level")
+    return files
+
+
+def command_levels(netlist: Path) -> list[Path]:
+    """The level files that a command deck includes after its netlist.
+
+    A file that defines any subcircuit of the netlist is left out whole,
+    since ngspice keeps the first definition of a name and only warns.
+    """
+    defined = subcircuits(netlist)
+    return [path for path in level_files() if not subcircuits(path) & defined]
+
+
 def report(figures: dict[str, float]) -> None:
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

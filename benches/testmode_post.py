@@ -1,39 +1,75 @@
 # ============================================================================
-# testmode_post.py  -  held levels, charge transfers and held phases
+# testmode_post.py  -  held levels, charge transfers and virtual grounds
 # ============================================================================
 
-import sys
+import math
 
 import numpy as np
 
-from post_common import main, measure, cpu_seconds
-from model import ldi
+from post_common import cpu_seconds
+from model import ldi, measure
 
 READ_DELAY = 2e-6
 ALLOWANCE  = 0.03
 FLOOR      = 5e-3
 TRANSFERS  = 64
-SIM_US     = 67.0
+VG_SHARE   = 0.1
+VG_LEAD    = 1e-9
+
+# columns of the waveform file, in the order that the deck writes them
+VECTORS = {
+    "phase1": "v(xl.p1)",
+    "phase2": "v(xl.p2)",
+    "early1": "v(xl.p1e)",
+    "early2": "v(xl.p2e)",
+    "step":   "v(step_en)",
+    "test":   "v(test)",
+    "pins":   "v(atp)-v(atn)",
+    "vref":   "v(vrefp)-v(vrefn)",
+    "vg1":    "v(xl.xi1.xp)-v(xl.xi1.xn)",
+    "vg2":    "v(xl.x2p)-v(xl.x2n)",
+    "vg3":    "v(xl.x3p)-v(xl.x3n)",
+    "out1":   "v(xl.v1p)-v(xl.v1n)",
+    "out2":   "v(xl.v2p)-v(xl.v2n)",
+    "out3":   "v(outp)-v(outn)",
+}
+WAVEFORMS = "cycle.txt"
+
+# integrating capacitor and early phase of each integrator
+INTEGRATING = {1: ("ci1", "early1"), 2: ("ci2", "early2"), 3: ("ci3", "early1")}
 
 
-def cycles(time, test, level):
-    """Start and end of each high interval of test."""
+def read_run(folder):
+    data = measure.read_wrdata(folder / WAVEFORMS, len(VECTORS))
+    return data[:, 0], dict(zip(VECTORS, data[:, 1:].T))
+
+
+def logic_level(waves):
+    phase1 = waves["phase1"]
+    return 0.5 * (phase1.max() + phase1.min())
+
+
+# ----------------------------------------------------------------------------
+# Test cycles
+# ----------------------------------------------------------------------------
+
+def cycles(time, test, level, count):
+    """Start and end of each high interval of test; exactly count are expected."""
     rises = measure.crossings(time, test, level, rising=True)
     falls = measure.crossings(time, test, level, rising=False)
-    if len(rises) != 3 or len(falls) != 3 or np.any(falls <= rises):
-        raise measure.MeasureError(f"expected three test cycles, saw {len(rises)} rises "
+    if len(rises) != count or len(falls) != count or np.any(falls <= rises):
+        raise measure.MeasureError(f"expected {count} test cycles, saw {len(rises)} rises "
                                    f"and {len(falls)} falls")
     return list(zip(rises, falls))
 
 
-def judge_cycle(time, columns, start, end, level):
-    phase1, phase2, early1, early2, step, _, held, vref = columns
-    p1_falls = measure.crossings(time, phase1, level, rising=False)
-    p2_falls = measure.crossings(time, phase2, level, rising=False)
+def judge_cycle(time, waves, start, end, level):
+    p1_falls = measure.crossings(time, waves["phase1"], level, rising=False)
+    p2_falls = measure.crossings(time, waves["phase2"], level, rising=False)
     inside = p1_falls[(p1_falls > start) & (p1_falls < end)]
     if len(inside) == 0:
         raise measure.MeasureError("no phase 1 inside a test cycle")
-    step_at_fall = measure.sample(time, step, inside) > level
+    step_at_fall = measure.sample(time, waves["step"], inside) > level
     transfers = int(step_at_fall.sum())
 
     # the stop is the end of the period of the 64th transfer; a clock that
@@ -51,40 +87,116 @@ def judge_cycle(time, columns, start, end, level):
 
     # any phase that rises between the stop and the end of the cycle
     after = 0
-    for line in (phase1, phase2, early1, early2):
-        rises = measure.crossings(time, line, level, rising=True)
+    for line in ("phase1", "phase2", "early1", "early2"):
+        rises = measure.crossings(time, waves[line], level, rising=True)
         after += int(np.count_nonzero((rises > stop) & (rises < end)))
     return {
         "transfers": transfers,
         "pulses_after_stop": after,
-        "held": float(measure.sample(time, held, np.array([read]))[0]),
-        "vref": float(measure.sample(time, vref, np.array([read]))[0]),
+        "stop": float(stop),
+        "read": float(read),
+        "held": float(measure.sample(time, waves["pins"], np.array([read]))[0]),
+        "vref": float(measure.sample(time, waves["vref"], np.array([read]))[0]),
     }
 
 
-def figures(folder):
-    data = measure.read_wrdata(folder / "testmode.txt", 8)
-    time, columns = data[:, 0], data[:, 1:].T
-    level = 0.5 * (columns[0].max() + columns[0].min())
-    table = ldi.design()
+def held_direct(time, waves, read):
+    """Differential outputs of the three integrators at the read."""
+    at = np.array([read])
+    return tuple(float(measure.sample(time, waves[f"out{n}"], at)[0]) for n in (1, 2, 3))
+
+
+# ----------------------------------------------------------------------------
+# Virtual grounds at the hold
+# ----------------------------------------------------------------------------
+
+def vg_errors(time, waves, stop, level):
+    """Differential virtual-ground error of each integrator at its last early-phase fall before the stop.
+
+    Read VG_LEAD ahead of the fall, before the opening top-plate switches
+    kick the virtual grounds.
+    """
+    errors = {}
+    for index, (_, line) in INTEGRATING.items():
+        falls = measure.crossings(time, waves[line], level, rising=False)
+        before = falls[falls <= stop]
+        if len(before) == 0:
+            raise measure.MeasureError(f"no fall of {line} before the stop")
+        at = np.array([before[-1] - VG_LEAD])
+        errors[index] = float(measure.sample(time, waves[f"vg{index}"], at)[0])
+    return errors
+
+
+def allowance(predicted):
+    return max(ALLOWANCE * abs(predicted), FLOOR)
+
+
+def vg_bounds(table, predicted):
+    """Largest virtual-ground error of each integrator at the hold.
+
+    When the top plates open with an error e between the virtual grounds, the
+    branches that leave carry e times their capacitance away and the
+    integrating capacitor keeps the rest, so the held output moves by
+    e (sum of switched C) / Ci. The unswitched feedthroughs stay on the node.
+    The bound moves each held level by VG_SHARE of its allowance.
+    """
+    bounds = {}
+    for index, (integrating, _) in INTEGRATING.items():
+        switched = sum(getattr(table, name) for name, owner, feedthrough in table.BRANCHES
+                       if owner == integrating and not feedthrough)
+        ci = getattr(table, integrating)
+        bounds[index] = VG_SHARE * allowance(predicted[index - 1]) * ci / switched
+    return bounds
+
+
+# ----------------------------------------------------------------------------
+# Figures of the bench
+# ----------------------------------------------------------------------------
+
+def run_figures(folder, selected, table):
+    """What one run, with integrator selected routed to the pins, gives."""
+    time, waves = read_run(folder)
+    level = logic_level(waves)
+    (start, end), = cycles(time, waves["test"], level, 1)
+    cycle = judge_cycle(time, waves, start, end, level)
+    predicted = ldi.held_levels(table, cycle["vref"], TRANSFERS)
+    errors = vg_errors(time, waves, cycle["stop"], level)
+    bounds = vg_bounds(table, predicted)
+    return {
+        "selected": selected,
+        "held": cycle["held"],
+        "predicted": predicted[selected - 1],
+        "transfers": cycle["transfers"],
+        "pulses_after_stop": cycle["pulses_after_stop"],
+        "vg_error": errors,
+        "vg_ratio": {index: abs(errors[index]) / bounds[index] for index in errors},
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
+def bench_figures(runs, simulated_us):
+    """Figures of the bench from its runs, one for each integrator."""
+    if sorted(run["selected"] for run in runs) != [1, 2, 3]:
+        raise measure.MeasureError("the runs do not select integrators 1, 2 and 3 once each")
     result = {}
-    transfers, after = [], []
-    for index, (start, end) in enumerate(cycles(time, columns[5], level), start=1):
-        cycle = judge_cycle(time, columns, start, end, level)
-        predicted = ldi.held_levels(table, cycle["vref"], TRANSFERS)[index - 1]
-        error = cycle["held"] - predicted
-        result[f"held_int{index}_mv"] = 1e3 * cycle["held"]
-        result[f"predicted_int{index}_mv"] = 1e3 * predicted
-        result[f"held_ratio_int{index}"] = abs(error) / max(ALLOWANCE * abs(predicted), FLOOR)
-        result[f"transfers_int{index}"] = cycle["transfers"]
-        transfers.append(cycle["transfers"])
-        after.append(cycle["pulses_after_stop"])
-    result["transfers_min"] = min(transfers)
-    result["transfers_max"] = max(transfers)
-    result["pulses_after_stop"] = max(after)
-    result["speed_s_per_us"] = cpu_seconds(folder) / SIM_US
+    for run in sorted(runs, key=lambda run: run["selected"]):
+        index = run["selected"]
+        error = run["held"] - run["predicted"]
+        result[f"held_int{index}_mv"] = 1e3 * run["held"]
+        result[f"predicted_int{index}_mv"] = 1e3 * run["predicted"]
+        result[f"held_ratio_int{index}"] = abs(error) / allowance(run["predicted"])
+        result[f"transfers_int{index}"] = run["transfers"]
+    result["transfers_min"] = min(run["transfers"] for run in runs)
+    result["transfers_max"] = max(run["transfers"] for run in runs)
+    result["pulses_after_stop"] = max(run["pulses_after_stop"] for run in runs)
+
+    # every integrator is probed in every run
+    for index in (1, 2, 3):
+        result[f"vg_err_int{index}_mv"] = 1e3 * max(abs(run["vg_error"][index]) for run in runs)
+    result["vg_err_max_ratio"] = max(ratio for run in runs for ratio in run["vg_ratio"].values())
+
+    result["speed_s_per_us"] = sum(run["cpu_s"] for run in runs) / (len(runs) * simulated_us)
+    for name, value in result.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"figure {name} is not a number")
     return result
-
-
-if __name__ == "__main__":
-    sys.exit(main(figures))

@@ -92,7 +92,7 @@ built yet, the item stands in ``signoff/pending``.
        vcm while not selected.
      - testmode bench at every corner with the test pins starting at 0 V
        and the tester load in place, rows ``held_level_int1`` to
-       ``held_level_int3``, and row ``test_vg_at_hold`` (each integrator's
+       ``held_level_int3``, and row ``test_vg_error`` (each integrator's
        virtual-ground error at the last early-phase edge before the hold,
        over the bound that moves a held level by a tenth of its
        allowance).

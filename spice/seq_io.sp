@@ -15,10 +15,11 @@ ainput [%vd(clk vss) %vd(rst_n vss) %vd(test vss) %vd(tsel1 vss) %vd(tsel0 vss)]
 * Sequencer
 * ----------------------------------------------------------------------------
 * Vector ports go most significant bit first, so tsel1 precedes tsel0.
-* ngspice lowers the case of a path in sim_args, so signoff replaces $ROOT
-* and links the compiled file into the run folder. A run allows one instance
-* and one transient, since the Icarus library cannot be started twice.
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/seq.vvp"]
+* ngspice lowers the case of a path in sim_args, so the compiled file is
+* named relative to the run folder, which holds seq.vvp as a link to
+* build/logic/seq.vvp. A run allows one instance and one transient, since
+* the Icarus library cannot be started twice.
+.model seq_logic d_cosim simulation="ivlng" sim_args=["./seq.vvp"]
 alogic [logic_clk logic_rst_n logic_test logic_tsel1 logic_tsel0]
 +      [logic_rst_int logic_step_en logic_hold logic_mux_en logic_msel1 logic_msel0] seq_logic
 

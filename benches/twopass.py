@@ -1,0 +1,94 @@
+# ============================================================================
+# twopass.py  -  held levels from both vref polarities
+# ============================================================================
+# The held levels are read at the integrators' output nets, not through the
+# test multiplexer, so one run of each polarity reads all three; tsel is 00
+# and the pins stay at vcm.
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import testmode
+import testmode_post
+from post_common import cpu_seconds, main
+from model import ldi, measure
+
+PASSES = {"plus": False, "minus": True}
+
+
+def pass_figures(folder: Path) -> dict:
+    time, waves = testmode_post.read_run(folder)
+    level = testmode_post.logic_level(waves)
+    (start, end), = testmode_post.cycles(time, waves["test"], level, 1)
+    cycle = testmode_post.judge_cycle(time, waves, start, end, level)
+    return {
+        "held": testmode_post.held_direct(time, waves, cycle["read"]),
+        "vref": cycle["vref"],
+        "transfers": cycle["transfers"],
+        "pulses_after_stop": cycle["pulses_after_stop"],
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
+def combine(plus: dict, minus: dict, table, simulated_us: float) -> dict:
+    """Half the difference of the two passes, and the first pass alone, against the ideal levels."""
+    if not plus["vref"] > 0 > minus["vref"]:
+        raise measure.MeasureError(f"vref is {plus['vref']:.4g} V and {minus['vref']:.4g} V, "
+                                   "not of opposite signs in the two passes")
+    vref = 0.5 * (plus["vref"] - minus["vref"])
+    predicted = ldi.held_levels(table, vref, testmode_post.TRANSFERS)
+    result = {}
+    for index in (1, 2, 3):
+        ideal = predicted[index - 1]
+        high, low = plus["held"][index - 1], minus["held"][index - 1]
+        half = 0.5 * (high - low) - ideal
+        single = high - ideal
+        result[f"predicted_int{index}_mv"] = 1e3 * ideal
+        result[f"plus_int{index}_mv"] = 1e3 * high
+        result[f"minus_int{index}_mv"] = 1e3 * low
+        result[f"half_err_int{index}_mv"] = 1e3 * half
+        result[f"single_err_int{index}_mv"] = 1e3 * single
+        result[f"half_ratio_int{index}"] = abs(half) / testmode_post.allowance(ideal)
+        result[f"single_ratio_int{index}"] = abs(single) / testmode_post.allowance(ideal)
+    result["half_ratio_max"] = max(result[f"half_ratio_int{index}"] for index in (1, 2, 3))
+    result["single_ratio_max"] = max(result[f"single_ratio_int{index}"] for index in (1, 2, 3))
+    result["transfers_min"] = min(plus["transfers"], minus["transfers"])
+    result["transfers_max"] = max(plus["transfers"], minus["transfers"])
+    result["pulses_after_stop"] = max(plus["pulses_after_stop"], minus["pulses_after_stop"])
+    result["speed_s_per_us"] = (plus["cpu_s"] + minus["cpu_s"]) / (2 * simulated_us)
+    for name, value in result.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"figure {name} is not a number")
+    return result
+
+
+def decks(folder: Path) -> list[Path]:
+    return [testmode.prepare(folder / name, f"twopass: test cycle, {name} vref, outputs read directly",
+                             (0, 0), swap)
+            for name, swap in PASSES.items()]
+
+
+def figures(folder: Path) -> dict:
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed.isdigit():
+        raise measure.MeasureError("SIGNOFF_SEED is not set: run the bench with mismatch samples")
+    plus, minus = decks(folder)
+    testmode.simulate([plus, minus])
+    result = combine(pass_figures(plus), pass_figures(minus), ldi.design(), testmode.STOP_US)
+    return {"seed": int(seed)} | result
+
+
+def decks_only(folder: Path) -> dict:
+    decks(folder)
+    return {}
+
+
+# --decks-only writes the decks and runs nothing, for the test of command decks
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--decks-only"]:
+        sys.exit(main(decks_only))
+    if sys.argv[1:]:
+        sys.exit(f"usage: {sys.argv[0]} [--decks-only]")
+    sys.exit(main(figures))
