@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlist logic layout test filter signoff clean
 
-all: build/.setup netlist logic
+all: build/.setup netlist logic layout
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -41,7 +41,8 @@ build/netlist/%.spice: xschem/%.sch
 # Layout
 # ----------------------------------------------------------------------------
 # Each script runs in build/layout, where it reads the subcells that the
-# scripts before it wrote and writes its own .mag and .gds.
+# scripts before it wrote and writes its own .mag and .gds. Magic exits
+# with 0 when a script stops on an error, so its log is read as well.
 
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := sw_n sw_tg cmfb_sc ota_fc capbank1 integ1 integ1_top
@@ -50,8 +51,10 @@ layout: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout
 
 build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
+	@! grep -q '^Error parsing' $(@D)/$*.log || { grep '^Error parsing' $(@D)/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "layout of $* wrote no GDS"; tail -20 $(@D)/$*.log; exit 1; }
 
 # ----------------------------------------------------------------------------
