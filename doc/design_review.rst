@@ -67,9 +67,10 @@ built yet, the item stands in ``signoff/pending``.
      - medium
      - The production procedure runs the sequence twice with vrefp and
        vrefn swapped and judges half the difference.
-     - ``make twopass`` (five mismatch seeds at tt in both vref
-       polarities, against the ideal levels until the model is built);
-       results in ``doc/twopass.rst``.
+     - Not finished yet: the bench of the two-pass read
+       (``benches/twopass.py`` and ``sweeps/twopass.toml``) is written, but
+       its make target and its recorded result are not, so the item stands
+       in ``signoff/pending``.
    * - 6
      - Sampling capacitors of 0.5 pF put the in-band noise over budget.
      - medium

@@ -170,8 +170,7 @@ make test
 ```
 
 `make layout` draws the drawn cells of integrator 1 from the scripts in
-`layout/` into `build/layout/`, and `make twopass` runs the two-pass test
-mode on five mismatch seeds (section 3).
+`layout/` into `build/layout/`.
 
 CI runs `.ci/run`, which installs what it needs, builds the netlists and the
 sequencer from source, runs `make test`, and then `signoff run` on every
