@@ -182,7 +182,9 @@ the model.
      - The time budget left out runs, and the landing came near 1,000 us.
      - high
      - Every run is budgeted; integ1 runs beside the ladder; the test mode
-       starts among the first.
+       runs its three cycles side by side. signoff still started that bench
+       late, and the run took 61.9 minutes, which stands in
+       ``signoff/pending``.
      - The README records the time of ``.ci/run`` and the CPU-minutes of
        each configuration.
    * - 13
