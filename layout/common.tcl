@@ -56,13 +56,13 @@ proc cap {name x y w l} {
     select clear
 }
 
-# dev NAME TYPE X Y PARAMS ?ORIENT?: one device of the kit's generator
-# (sg13g2::TYPE_draw), its centre at X Y, ORIENT 0 or h (mirrored left to
-# right). PARAMS are the generator's: w is the width of one finger, nf the
+# dev NAME TYPE X Y PARAMS: one device of the kit's generator
+# (sg13g2::TYPE_draw), its centre at X Y. PARAMS are the generator's: w is the width of one finger, nf the
 # fingers. The centres of its diffusion strips land in ::P(NAME,0), ::P(NAME,1)
-# ... from left to right as placed (drain, source, drain ... before a
-# mirror); ::P(NAME,G) is the centre line of the gate contacts.
-proc dev {name type x y params {orient 0}} {
+# ... from left to right (drain, source, drain ...); ::P(NAME,G) is the centre line of the (top) gate contacts. The
+# generator's labels are read for the heights, then erased, so that the only
+# labels in a cell are its ports.
+proc dev {name type x y params} {
     set g [magic::gencell_makecell sg13g2::$type guard 0 viagate 0 \
                {*}$params doports 1]
     set top [cellname list self]
@@ -74,6 +74,7 @@ proc dev {name type x y params {orient 0}} {
     if {[llength $boxes] == 2 * [llength $layers]} {   ;# Magic lists each box twice
         set boxes [lmap {b -} $boxes {set b}]
     }
+    erase labels                        ;# the device's own port labels, read, go
     load $top
     # the strips lie one gate pitch apart, centred on the device; not every
     # one carries a label
@@ -89,7 +90,7 @@ proc dev {name type x y params {orient 0}} {
     set ::P($name,G) [list $x [expr {$y + $yg}]]
     select clear
     box 0 0 0 0
-    getcell $g $orient child 0 0 parent [um $x] [um $y]
+    getcell $g child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
 }
@@ -126,7 +127,8 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# begin CELL, finish CELL: open a new top cell; save it and write its GDS
+# begin CELL, finish CELL: open a new top cell; save it with its device
+# cells (the cells above read them) and write its GDS
 proc begin {cell} {
     drc off
     cellname create $cell
@@ -135,7 +137,7 @@ proc begin {cell} {
 }
 proc finish {cell} {
     select top cell
-    save $cell
+    writeall force
     gds write $cell
     quit -noprompt
 }
