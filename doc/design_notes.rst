@@ -149,3 +149,39 @@ the corner named.
    and leakage at the CMFB node left a 20 mV common-mode error at ff_hot.
    Fix: the CMFB node's DC servo has a gain of 100; 1 Gohm stays, since a
    larger resistor would move the virtual grounds further.
+
+3 Layout
+--------
+
+Each failure below was met while drawing the subcells of integrator 1 and
+was found by the kit's KLayout DRC or by LVS in a scratch run.
+
+3.1 Metal1 island on a one-finger switch
+   Cause: the unused gate contact of a one-finger device left a Metal1
+   island under the minimum area (M1.d).
+   Fix: a gate contact on one side only, or a Metal1 pad on every contact.
+
+3.2 Substrate ring too near a gate end
+   Cause: the ring's pSD came within 0.30 um of the NMOS gate end that has
+   no contact (pSD.j).
+   Fix: the ring moved 0.25 um further out.
+
+3.3 Vias between diffusion strips
+   Cause: the generator labels only some diffusion strips, so strip
+   positions read from its labels put a via between strips (M2.b, M2.d).
+   Fix: strips are placed from the gate pitch, l plus 0.38 um.
+
+3.4 Gate strap too near source and drain metal
+   Cause: with conn_gates set, the generator's Metal2 gate strap sits
+   0.15 um from the source and drain Metal2 (M2.b).
+   Fix: viagate 0 everywhere, with the gate via placed by the script.
+
+3.5 Script procedure hid a Magic command
+   Cause: a procedure named port replaced Magic's own command, which the
+   device generator calls.
+   Fix: the procedure is named pin.
+
+3.6 Unnamed cell in writeall
+   Cause: writeall force with no cell names also tries to save Magic's
+   unnamed start cell and logs an error.
+   Fix: the cells to write are named.
