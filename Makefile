@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist logic layout test filter signoff clean
+.PHONY: all netlist logic layout layout-png test filter signoff twopass crossings clean
 
 all: build/.setup netlist logic layout
 
@@ -49,6 +49,18 @@ DRAWN   := sw_n sw_tg cmfb_sc ota_fc capbank1 integ1 integ1_top
 
 layout: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
 
+# The README's picture of integrator 1 is committed; remake it after a change
+layout-png: doc/img/integ1_top.png
+
+doc/img/integ1_top.png: build/layout/integ1_top.gds layout/plot.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/plot.py integ1_top $< $@
+
+# integrator 1 reads its subcells' files, and its wrapper reads integrator 1
+build/layout/integ1.gds: $(foreach cell,sw_n sw_tg cmfb_sc ota_fc capbank1,build/layout/$(cell).gds)
+build/layout/integ1_top.gds: build/layout/integ1.gds
+build/layout/capbank1.gds: layout/capunits.csv
+
 build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -84,6 +96,60 @@ filter: all
 
 signoff: all
 	signoff run signoff/ladder.toml
+
+# ----------------------------------------------------------------------------
+# Two-pass test mode
+# ----------------------------------------------------------------------------
+# The run takes the schematics even where a layout exists, so its table stays
+# comparable while the layout keys are added. The table is printed even when
+# a sample misses its row, and the target then fails with signoff's status.
+
+TWOPASS := build/twopass/sim
+
+twopass: build/.setup netlist logic
+	signoff sim sweeps/twopass.toml twopass --corner tt --samples 5 --schematic -j 1 \
+	  --out $(TWOPASS); status=$$?; \
+	$(PYTHON) sweeps/twopass_table.py $(TWOPASS) 5 && exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges
+# ----------------------------------------------------------------------------
+# Every bench runs once at each crossing of supply, temperature and process,
+# on the schematics. A run that misses or fails still leaves its log for the
+# table, so delete a log to run that bench again. The test-mode runs follow
+# one another, since each starts three ngspice, so -j N takes N + 2 cores.
+
+CROSSINGS_JOBS ?= 1
+CROSSING_BENCHES := testmode thd response startup settle offset loop ota_loop \
+                    clkgen testmux ron bias
+CROSSING_NAMES   := ff_1v32_m20 ss_1v08_85 ff_1v08_85 ff_wcs_hot ss_bcs_cold
+
+CROSSING_ff_1v32_m20 := --corner ff_hot      --at vdd=1.32 --at temp=-20
+CROSSING_ss_1v08_85  := --corner ss_cold     --at vdd=1.08 --at temp=85
+CROSSING_ff_1v08_85  := --corner ff_hot      --at vdd=1.08 --at temp=85
+CROSSING_ff_wcs_hot  := --corner ff_wcs_hot
+CROSSING_ss_bcs_cold := --corner ss_bcs_cold
+
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_NAMES:%=build/crossings/$(bench)_%.log))
+
+crossings: netlist logic
+	$(MAKE) -j$(CROSSINGS_JOBS) $(CROSSING_RUNS)
+	$(PYTHON) sweeps/crossings_table.py build/crossings
+
+# The 20 mismatch samples of offset stay at the sign-off corners.
+define crossing_run
+build/crossings/%_$(1).log:
+	@mkdir -p $$(@D)
+	-signoff sim sweeps/crossings.toml $$* $$(CROSSING_$(1)) $$(if $$(filter offset,$$*),--samples 0) \
+	  --schematic --out $$(basename $$@) >$$@.part 2>&1
+	@mv $$@.part $$@
+endef
+$(foreach name,$(CROSSING_NAMES),$(eval $(call crossing_run,$(name))))
+
+build/crossings/testmode_ss_1v08_85.log:  | build/crossings/testmode_ff_1v32_m20.log
+build/crossings/testmode_ff_1v08_85.log:  | build/crossings/testmode_ss_1v08_85.log
+build/crossings/testmode_ff_wcs_hot.log:  | build/crossings/testmode_ff_1v08_85.log
+build/crossings/testmode_ss_bcs_cold.log: | build/crossings/testmode_ff_wcs_hot.log
 
 clean:
 	rm -rf build

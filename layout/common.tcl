@@ -127,17 +127,83 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# begin CELL, finish CELL: open a new top cell; save it with its device
-# cells (the cells above read them) and write its GDS
+# read_pins CELL: the port labels of a subcell that an earlier script wrote,
+# as ::PIN(CELL,NAME) = x1 y1 x2 y2
+proc read_pins {cell} {
+    set f [open $cell.mag]
+    set text [read $f]
+    close $f
+    set scale 100.0
+    if {[regexp {magscale (\d+) (\d+)} $text - a b]} { set scale [expr {100.0 * $b / $a}] }
+    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        set ::PIN($cell,$name) [list [expr {$x1 / $scale}] [expr {$y1 / $scale}] \
+                                     [expr {$x2 / $scale}] [expr {$y2 / $scale}]]
+    }
+}
+
+# place INST CELL X Y ?ORIENT?: a subcell, its origin at X Y; orientation 270
+# turns it a quarter counter-clockwise
+proc place {inst cell x y {orient 0}} {
+    select clear
+    box 0 0 0 0
+    if {$orient == 0} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    }
+    identify $inst
+    select clear
+    set ::T($inst) [list $cell $x $y $orient]
+}
+
+# at INST PIN ?SIDE?: the centre of a subcell's pin in this cell, or with
+# SIDE (w e s n) the middle of that edge of it
+proc at {inst pin {side c}} {
+    lassign $::T($inst) cell x0 y0 orient
+    lassign $::PIN($cell,$pin) x1 y1 x2 y2
+    set points {}
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        switch $orient {
+            0   { lappend points [expr {$x0 + $x}] [expr {$y0 + $y}] }
+            270 { lappend points [expr {$x0 - $y}] [expr {$y0 + $x}] }
+        }
+    }
+    lassign $points a b c d
+    set xl [expr {min($a, $c)}]; set xh [expr {max($a, $c)}]
+    set yl [expr {min($b, $d)}]; set yh [expr {max($b, $d)}]
+    set xm [expr {($xl + $xh) / 2.0}]; set ym [expr {($yl + $yh) / 2.0}]
+    switch $side {
+        c { return [list $xm $ym] }
+        w { return [list $xl $ym] }
+        e { return [list $xh $ym] }
+        s { return [list $xm $yl] }
+        n { return [list $xm $yh] }
+    }
+}
+
+# begin CELL, finish CELL ?ALONE?: open a new top cell; save it with its
+# device cells (the cells above read them) and write its GDS. With ALONE set,
+# only the top cell is saved, so that subcells read from GDS leave the files
+# of their own scripts untouched.
 proc begin {cell} {
     drc off
     cellname create $cell
     load $cell
     array unset ::P
 }
-proc finish {cell} {
+proc finish {cell {alone 0}} {
     select top cell
-    writeall force
+    if {$alone} { save $cell } else { writeall force }
     gds write $cell
     quit -noprompt
+}
+
+# from_gds CELL: a drawn subcell as its own GDS wrote it. Magic saves the
+# amplifier's .mag on its 10 nm grid, and cut again from that file its
+# contacts end 5 nm short of their Metal2 ends; the GDS keeps them.
+proc from_gds {cell} {
+    gds readonly true
+    gds read $cell.gds
+    gds readonly false
 }
