@@ -79,13 +79,105 @@ the corner named.
    moves no measured node by more than 0.0001 mV at ss_cold.
 
 1.10 Cascode headroom under its budget when hot at low supply
-   Cause: the cascode biases track the devices poorly at high temperature,
-   so at 1.08 V and 85 C one device of the output stack has 3 mV of
-   saturation margin on slow and -3.4 mV on fast at the end of the output
-   range, against 50 mV in the plan (doc/crossings.rst).
-   Fix: none yet. The gain at the range ends still holds 60.8 dB there, so
-   the 60 dB budget is met at every crossing, but with little margin for
-   mismatch; the item stands in ``signoff/pending``.
+   Cause: at 1.08 V each side of the output stack has 0.36 V at the end of
+   the output range. At 85 C the sink and its NMOS cascode need 0.18 V and
+   0.16 V of it to saturate, and the top source and its PMOS cascode
+   0.17 V and 0.16 V, so no split leaves 50 mV on both devices. The first
+   cut also set vbnc and the top-source drop as a unit current times an
+   rppd resistor, near 0.19 V everywhere, so the drops neither followed the
+   range as vdd moved nor held over the resistor corners.
+
+   Fix: vbnc and the top-source drop are fixed fractions of vdd (0.187 and
+   0.176), taken from one rppd string across the supply in bias_casc. The
+   best drops rise by about 0.25 V per volt of supply and a string gives
+   0.18, so the fractions favour 1.08 V. Three versions were run:
+
+   1. The string's upper tap fed the vbpc replica diode, and a vbp mirror
+      supplied the diode's current. The mirror and the diode's sink differ
+      by 6 % through their drain voltages, which moved the tap 38 mV at tt.
+   2. A diode-loaded NMOS pair on one unit of tail current and a pass
+      device hold the diode's source at the tap, with the string in rhigh.
+      At ss_bcs_cold the operating points took the transient fallback and
+      the range search found no result.
+   3. The same loop with the string in rppd, which converges as the first
+      cut did. This version is kept. A pair on half a unit, tried to save
+      1.6 uA, left 6.6 mV of offset at the tap and two fallbacks at
+      ss_bcs_cold.
+
+   The following table gives the least saturation margin of ota_loop
+   (schematic, 2026-12-23). Versions 1 and 2 ran the bench deck with the
+   trial netlist in place of bias_casc, and version 3 is
+   ``signoff sim ... ota_loop --schematic`` as given in Crossings of the
+   ranges, section 1, where ss_bcs_cold's 47.3 mV is explained.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner or crossing
+        - first cut (mV)
+        - version 1 (mV)
+        - version 2 (mV)
+        - version 3 (mV)
+        - version 3 gain (dB)
+      * - tt
+        - 41.2
+        - 18.3
+        - 55.6
+        - 55.5
+        - 68.4
+      * - ss_cold
+        - 53.9
+        - 4.0
+        - 53.2
+        - 53.3
+        - 67.3
+      * - ff_hot
+        - 9.0
+        - 31.1
+        - 53.0
+        - 52.9
+        - 69.2
+      * - ff, 1.32 V, -20 C
+        - 54.1
+        - 56.6
+        - 93.7
+        - 93.6
+        - 71.3
+      * - ss, 1.08 V, 85 C
+        - -4.4
+        - -21.6
+        - 13.2
+        - 13.1
+        - 61.6
+      * - ff, 1.08 V, 85 C
+        - -3.4
+        - -7.5
+        - 12.4
+        - 12.3
+        - 61.5
+      * - ff_wcs_hot
+        - 51.8
+        - 18.2
+        - 53.3
+        - 53.2
+        - 69.2
+      * - ss_bcs_cold
+        - 23.6
+        - 19.7
+        - no result
+        - 47.3
+        - 66.9
+
+   At 1.08 V and 85 C the margin is within 3 mV of the best split, and it
+   does not bind, because the gain at the range ends stays 1.5 dB above the
+   60 dB that the budget protects. The plan sets the budget at ss_cold
+   (Architecture, section 3.1), where it holds. Cascodes four times wider,
+   in a scratch netlist, lower their Vdsat by 20 mV and raise that gain to
+   66.8 dB, but the sinks stay at 0.18 V and the margin at 17 mV. The
+   string draws about 1.1 uA and the loop one unit, so bias_casc takes
+   46.0 uA at tt and 49.5 uA at ff_hot, against 41.8 uA and 44.8 uA
+   before. The amplifier's phase margins moved by under 2 degrees, and
+   those of the loop bench at tt by under 0.3 degrees.
 
 2 Benches
 ---------

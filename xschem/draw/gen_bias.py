@@ -13,7 +13,7 @@ s = Sheet(('%s\nbias_casc.sch  -  cascode bias and input common mode\n%s' % (RUL
 VDD, VSS = -320, 320
 R0, R1, R2, R3 = -225, -75, 75, 225
 ports = [('ipin', 'iref', -100, 120, 0), ('opin', 'vbp', 340, 60, 0), ('opin', 'vbpc', 600, 60, 0),
-         ('opin', 'vbnc', 860, 150, 0), ('opin', 'vbn', 1120, 0, 0), ('opin', 'vcmi', 2380, 60, 0),
+         ('opin', 'vbnc', 2680, 150, 0), ('opin', 'vbn', 1120, 0, 0), ('opin', 'vcmi', 2380, 60, 0),
          ('iopin', 'vdd', -100, VDD, 1), ('iopin', 'vss', -100, VSS, 1)]
 for i, (kind, lab, x, y, flip) in enumerate(ports):
     s.pin(kind, 'p%d' % (i + 1), lab, x, y, flip=flip)
@@ -93,23 +93,23 @@ bottom(x, mna['S'])
 
 # branch B: vbpc
 x = 520
-rb = res('name=RB w=0.5u l=128u ' + RP, x, R0, 'rppd 0.5/128: 0.19 V of\ntop-source headroom')
+mpb = mos(PMOS, 'name=MPB l=1u w=12u ng=2 m=1 ' + P, x, R0, 'gp', 'vdd', 'pass, 2 x MLA2:\nholds st at vt')
 mpdb = mos(PMOS, 'name=MPDB l=0.5u w=4.5u ng=1 m=1 ' + P, x, R1, body='vdd', note='cascode replica\ndiode, 4.5/0.5')
 mnb = mos(NMOS, 'name=MNB l=2u w=3u ng=1 m=1 ' + N, x, R3, 'iref', 'vss', '1 unit')
-top(x, rb['P'])
-s.wire(rb['M'], (x + 20, -150), mpdb['S'])
-name('rb', x, -150)
+top(x, mpb['S'])
+s.wire(mpb['D'], (x + 20, -150), mpdb['S'])
+name('st', x, -150)
 s.wire(mpdb['D'], (x + 20, 0), (x + 20, 60), mnb['D'])
 diode(mpdb, 0)
 s.wire((x + 20, 60), (x + 80, 60))
 bottom(x, mnb['S'])
 
-# branch C: gcas and vbnc
+# branch C: gcas
 x = 780
 mpc = mos(PMOS, 'name=MPC l=1u w=6u ng=1 m=1 ' + P, x, R0, 'vbp', 'vdd', '1 unit')
 mpcc = mos(PMOS, 'name=MPCC l=0.5u w=4.5u ng=1 m=1 ' + P, x, R1, 'vbpc', 'vdd', 'cascode, 4.5/0.5')
-mdc = mos(NMOS, 'name=MDC l=1u w=3u ng=1 m=1 ' + N, x, R2, body='vss', note='NMOS cascode replica 3/1:\nits source is vbnc')
-rc = res('name=RC w=0.5u l=124u ' + RP, x, R3, 'rppd 0.5/124: vbnc near\n0.2 V at every corner')
+mdc = mos(NMOS, 'name=MDC l=1u w=3u ng=1 m=1 ' + N, x, R2, body='vss', note='NMOS cascode replica 3/1')
+rc = res('name=RC w=0.5u l=124u ' + RP, x, R3, 'rppd 0.5/124: source\nnear the fold level')
 top(x, mpc['S'])
 s.wire(mpc['D'], (x + 20, -150), mpcc['S'])
 name('pc', x, -150)
@@ -117,14 +117,14 @@ s.wire(mpcc['D'], (x + 20, 0), mdc['D'])
 diode(mdc, 0)
 name('gcas', x, 0)
 s.wire(mdc['S'], (x + 20, 150), rc['P'])
-s.wire((x + 20, 150), (x + 80, 150))
+name('cs', x, 150)
 bottom(x, rc['M'])
 
 # branch E: vbn from the tail and input replicas
 x = 1040
 mte = mos(PMOS, 'name=MTE l=1u w=6u ng=1 m=1 ' + P, x, R0, 'vbp', 'vdd', 'tail replica, 1 unit\nat the tail density')
 mie = mos(PMOS, 'name=MIE l=0.5u w=10.5u ng=1 m=1 ' + P, x, R1, 'vcmi', None, 'input replica, one 10.5/0.5\nfinger at the pair density')
-mce = mos(NMOS, 'name=MCE l=1u w=3u ng=1 m=1 ' + N, x, R2, 'gcas', 'vss', 'cascode replica on gcas:\nsink drain at vbnc')
+mce = mos(NMOS, 'name=MCE l=1u w=3u ng=1 m=1 ' + N, x, R2, 'gcas', 'vss', 'cascode replica on gcas:\nsink drain at cs')
 mse = mos(NMOS, 'name=MSE l=2u w=3u ng=1 m=1 ' + N, x, R3, 'vbn', 'vss', 'sink replica, 1 unit: vbn\ncarries the tail replica current')
 top(x, mte['S'])
 s.wire(mte['D'], (x + 20, -150), mie['S'])
@@ -182,6 +182,44 @@ s.wire(cd0['c1'], (2100, VSS))
 s.wire(cd1['c1'], (2260, VSS))
 vss_drops += [2100, 2260]
 s.text('decoupling,\n2 x 1.5 pF', 2120, 90, 0.15)
+
+# string: vbnc and the top tap vt
+x = 2600
+rt = res('name=RT w=0.5u l=366u ' + RP, x, R0, 'rppd 0.5/366:\nvt at 0.824 vdd')
+rm = res('name=RM w=0.5u l=1328u ' + RP, x, 0, 'rppd 0.5/1328')
+rn = res('name=RN w=0.5u l=389u ' + RP, x, R3, 'rppd 0.5/389:\nvbnc at 0.187 vdd')
+top(x, rt['P'])
+s.wire(rt['M'], (x + 20, -150), rm['P'])
+name('vt', x, -150)
+s.wire(rm['M'], (x + 20, 150), rn['P'])
+s.wire((x + 20, 150), (x + 80, 150))
+bottom(x, rn['M'])
+s.text('The output range moves with vdd/2, so the sink and top-source\n'
+       'drops are fixed fractions of vdd rather than I x R, which\n'
+       'also cancels the rppd corner. vt drives only a gate, and the\n'
+       'loop of MA1 and MA2 sets st, which carries the MPDB current.', 2560, -520)
+
+# loop amplifier for st
+x = 2860
+mla1 = mos(PMOS, 'name=MLA1 l=1u w=6u ng=1 m=1 ' + P, x, R0, body='vdd', note='load diode, 6/1')
+ma1 = mos(NMOS, 'name=MA1 l=1u w=3u ng=1 m=1 ' + N, x, R2, 'st', 'vss', 'pair, 3/1')
+top(x, mla1['S'])
+s.wire(mla1['D'], (x + 20, -150), ma1['D'])
+diode(mla1, -150)
+name('da', x, -150)
+s.wire(ma1['S'], (x + 20, 150), (x + 280, 150))
+
+x = 3120
+mla2 = mos(PMOS, 'name=MLA2 l=1u w=6u ng=1 m=1 ' + P, x, R0, body='vdd', note='load diode,\nmirrored into MPB')
+ma2 = mos(NMOS, 'name=MA2 l=1u w=3u ng=1 m=1 ' + N, x, R2, 'vt', 'vss', 'pair, 3/1')
+mnt = mos(NMOS, 'name=MNT l=2u w=3u ng=1 m=1 ' + N, x, R3, 'iref', 'vss', '1 unit')
+top(x, mla2['S'])
+s.wire(mla2['D'], (x + 20, -150), ma2['D'])
+diode(mla2, -150)
+name('gp', x, -150)
+s.wire(ma2['S'], (x + 20, 150), mnt['D'])
+name('ta', x, 150)
+bottom(x, mnt['S'])
 
 # supply rails
 for y, drops in ((VDD, vdd_drops), (VSS, vss_drops)):
