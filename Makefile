@@ -9,9 +9,9 @@ export PDK := ihp-sg13g2
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist logic layout layout-png test filter signoff twopass crossings clean
+.PHONY: all netlist logic layout reduced layout-png test filter signoff twopass crossings clean
 
-all: build/.setup netlist logic layout
+all: build/.setup netlist logic layout reduced
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -55,6 +55,17 @@ layout-png: doc/img/integ1_top.png
 doc/img/integ1_top.png: build/layout/integ1_top.gds layout/plot.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/plot.py integ1_top $< $@
+
+# Extracted netlists for the whole-filter runs: signoff's extraction of each
+# drawn cell, matched against its schematic, with its fingers merged
+EXTRACTED := integ1_top integ1 ota_fc cmfb_sc sw_tg sw_n capbank1
+
+reduced: $(EXTRACTED:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/layout/%.gds layout/reduce.py $(NETLISTS)
+	@mkdir -p $(@D)
+	signoff extract signoff/integ1.toml $* > build/reduced/$*.log 2>&1 || { cat build/reduced/$*.log; exit 1; }
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice > $@
 
 # integrator 1 reads its subcells' files, and its wrapper reads integrator 1
 build/layout/integ1.gds: $(foreach cell,sw_n sw_tg cmfb_sc ota_fc capbank1,build/layout/$(cell).gds)

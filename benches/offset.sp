@@ -1,4 +1,4 @@
-* offset: zero input, output read 8 us after the ramp
+* offset: zero input, output read 5 us after the ramp
 * ============================================================================
 * offset.sp  -  untrimmed differential output offset
 * ============================================================================
@@ -15,7 +15,7 @@ rin   vcms inn  500
 .options method=gear reltol=1e-3 num_threads=1
 .save v(outp) v(outn) v(xl.p1)
 .control
-tran 5n 10.1u 0 5n uic
+tran 5n 7.1u 0 5n uic
 wrdata offset.txt v(outp)-v(outn) v(xl.p1)
 shell python3 $ROOT/benches/cpu_time.py
 .endc

@@ -1,12 +1,12 @@
 # ============================================================================
-# offset_post.py  -  differential output 8 us after the ramp
+# offset_post.py  -  differential output 5 us after the ramp
 # ============================================================================
 
 import sys
 
 from post_common import main, measure
 
-READ_AT = 10e-6
+READ_AT = 7e-6
 SAMPLES = 4
 
 

@@ -242,6 +242,19 @@ the corner named.
    Fix: the CMFB node's DC servo has a gain of 100; 1 Gohm stays, since a
    larger resistor would move the virtual grounds further.
 
+2.11 Offset read later than it needs
+   Cause: the offset bench read the output 8 us after the supply ramp. On
+   two mismatch samples of the extracted filter at tt the reading moved by
+   at most 0.06 mV between 5 and 8 us after the ramp, against 25 mV of
+   limit, and the 60 samples of each run were a large share of CI's time.
+   Fix: the output is read 5 us after the ramp and the run stops at 7.1 us.
+
+2.12 Test mode lost the loaded branch on the schematic
+   Cause: with integ1_top from its schematic, the command deck's netlist
+   defined branch_sw, so the level file that also defined the loaded branch
+   of integrators 2 and 3 was left out and every run stopped.
+   Fix: branch_sw has a level file of its own, and a test covers the case.
+
 3 Layout
 --------
 
@@ -277,3 +290,37 @@ was found by the kit's KLayout DRC or by LVS in a scratch run.
    Cause: writeall force with no cell names also tries to save Magic's
    unnamed start cell and logs an error.
    Fix: the cells to write are named.
+
+3.7 Transmission-gate wells left floating
+   Cause: integ1 joined each switch row's well ring to vdd with Metal1
+   ending at 1.94 um from the switch's centre, where its bounding box ends,
+   but the ring itself lies at 1.63 um, so 22 PMOS bodies had no tap (LVS).
+   Fix: the Metal1 reaches the ring's centre line at 1.63 um.
+
+3.8 Amplifier contacts cut short when read from its .mag
+   Cause: ota_fc's .mag is saved on a 10 nm grid, so a Metal2 end that its
+   own GDS places 0.05 um past a Via1 came back 0.045 um past it when integ1
+   read the cell, 80 times (M2.c1 of the kit's maximal deck).
+   Fix: integ1 reads the amplifier from its own GDS, kept as written, and
+   integ1_top reads integ1 the same way.
+
+3.9 Via pads close together on one track
+   Cause: a switch's drop and a capacitor bus riser met the same track
+   0.24 um apart, so their Via3 cuts were too close (V3.b) and the pads,
+   wider than the 0.3 um track, left notches (M3.b, M4.b).
+   Fix: the reset short moved 0.2 um west and every track is drawn as wide
+   as its via pads.
+
+3.10 TopMetal1 rails too close
+   Cause: the vss and vdd rails were 1.5 um apart, under the 1.64 um of
+   TM1.b.
+   Fix: the vdd rail moved 0.2 um up.
+
+3.11 Extracted fingers slowed every whole-filter run
+   Cause: Magic writes each finger as a device, so the extracted amplifier
+   held 238 transistors against 23 in its schematic, and a start-up run took
+   2.4 times as long as on the schematic.
+   Fix: the ladder simulates the extracted netlist with each transistor's
+   fingers merged into one device of ng fingers and with the supply-only
+   dummies left out (layout/reduce.py). Every capacitance is kept, and
+   signoff matches the netlist against the schematic.

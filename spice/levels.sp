@@ -4,6 +4,7 @@
 * Plain decks include this file. A command deck includes each file on its
 * own and leaves out any that defines a cell already in its netlist.
 
+.include $ROOT/spice/branch_sw.sp
 .include $ROOT/spice/branch.sp
 .include $ROOT/spice/integ1.sp
 .include $ROOT/spice/integ2.sp

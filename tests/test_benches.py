@@ -376,11 +376,20 @@ def test_run_figures_missing_file(tmp_path):
 
 def test_command_levels_leave_out_netlist_cells(tmp_path):
     every = [path.name for path in post_common.level_files()]
-    assert every == ["branch.sp", "integ1.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
+    assert every == ["branch_sw.sp", "branch.sp", "integ1.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ota_fc a b\n.ends\n")
     assert [path.name for path in post_common.command_levels(netlist)] == every
     netlist.write_text(".subckt ota_fc a b\n.ends\n.SUBCKT INTEG1 a b\n.ends\n")
+    assert [path.name for path in post_common.command_levels(netlist)] == [
+        "branch_sw.sp", "branch.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
+
+
+def test_command_levels_keep_loaded_branch(tmp_path):
+    # integrator 1 from its schematic brings branch_sw, and integrators 2 and
+    # 3 still need the loaded branch around it
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt branch_sw a b\n.ends\n.subckt integ1_top a b\n.ends\n")
     assert [path.name for path in post_common.command_levels(netlist)] == [
         "branch.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
 
