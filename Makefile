@@ -65,7 +65,7 @@ reduced: $(EXTRACTED:%=build/reduced/%.spice)
 build/reduced/%.spice: build/layout/%.gds layout/reduce.py $(NETLISTS)
 	@mkdir -p $(@D)
 	signoff extract signoff/integ1.toml $* > build/reduced/$*.log 2>&1 || { cat build/reduced/$*.log; exit 1; }
-	$(PYTHON) layout/reduce.py build/extracted/$*.spice > $@
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice $(wildcard build/netlist/$*.spice) > $@
 
 # integrator 1 reads its subcells' files, and its wrapper reads integrator 1
 build/layout/integ1.gds: $(foreach cell,sw_n sw_tg cmfb_sc ota_fc capbank1,build/layout/$(cell).gds)
@@ -111,14 +111,15 @@ signoff: all
 # ----------------------------------------------------------------------------
 # Two-pass test mode
 # ----------------------------------------------------------------------------
-# The run takes the schematics even where a layout exists, so its table stays
-# comparable while the layout keys are added. The table is printed even when
-# a sample misses its row, and the target then fails with signoff's status.
+# The test-mode benches run the drawn cells extracted: from their schematics
+# signoff's netlist defines ota_fc twice, which the bench refuses. The table
+# is printed even when a sample misses its row, and the target then fails
+# with signoff's status.
 
 TWOPASS := build/twopass/sim
 
-twopass: build/.setup netlist logic
-	signoff sim sweeps/twopass.toml twopass --corner tt --samples 5 --schematic -j 1 \
+twopass: all
+	signoff sim sweeps/twopass.toml twopass --corner tt --samples 5 -j 1 \
 	  --out $(TWOPASS); status=$$?; \
 	$(PYTHON) sweeps/twopass_table.py $(TWOPASS) 5 && exit $$status
 
@@ -126,9 +127,11 @@ twopass: build/.setup netlist logic
 # Crossings of the ranges
 # ----------------------------------------------------------------------------
 # Every bench runs once at each crossing of supply, temperature and process,
-# on the schematics. A run that misses or fails still leaves its log for the
-# table, so delete a log to run that bench again. The test-mode runs follow
-# one another, since each starts three ngspice, so -j N takes N + 2 cores.
+# on the schematics, except the test mode, which runs the drawn cells
+# extracted (see the two-pass target). A run that misses or fails still
+# leaves its log for the table, so delete a log to run that bench again.
+# The test-mode runs follow one another, since each starts three ngspice,
+# so -j N takes N + 2 cores.
 
 CROSSINGS_JOBS ?= 1
 CROSSING_BENCHES := testmode thd response startup settle offset loop ota_loop \
@@ -143,7 +146,7 @@ CROSSING_ss_bcs_cold := --corner ss_bcs_cold
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_NAMES:%=build/crossings/$(bench)_%.log))
 
-crossings: netlist logic
+crossings: netlist logic reduced
 	$(MAKE) -j$(CROSSINGS_JOBS) $(CROSSING_RUNS)
 	$(PYTHON) sweeps/crossings_table.py build/crossings
 
@@ -152,7 +155,7 @@ define crossing_run
 build/crossings/%_$(1).log:
 	@mkdir -p $$(@D)
 	-signoff sim sweeps/crossings.toml $$* $$(CROSSING_$(1)) $$(if $$(filter offset,$$*),--samples 0) \
-	  --schematic --out $$(basename $$@) >$$@.part 2>&1
+	  $$(if $$(filter testmode,$$*),,--schematic) --out $$(basename $$@) >$$@.part 2>&1
 	@mv $$@.part $$@
 endef
 $(foreach name,$(CROSSING_NAMES),$(eval $(call crossing_run,$(name))))

@@ -324,3 +324,18 @@ was found by the kit's KLayout DRC or by LVS in a scratch run.
    fingers merged into one device of ng fingers and with the supply-only
    dummies left out (layout/reduce.py). Every capacitance is kept, and
    signoff matches the netlist against the schematic.
+
+3.12 Integrator 1's output steps between phases when extracted
+   Cause: with the extracted integ1 the settle bench reads 0.079 to
+   0.111 % against 0.05 % (0.0008 % on the schematic at tt). The output of
+   integrator 1 steps by 0.21 mV from phase 1 to phase 2 before the input
+   step as well, so the figure is a signal-independent step and not slow
+   settling. Removing the outputs' coupling, the amplifier's or the CMFB's
+   inner wiring, or the extracted junction areas left it unchanged; removing
+   the wiring capacitance of the virtual grounds brought it to 0.0010 %.
+   The two virtual grounds are not routed as mirror images (xn and xp see
+   45 and 51 fF to vss, and the test capacitor's top plates 13.2 and
+   6.0 fF across the halves), so the common-mode move of the virtual
+   grounds between the phases leaves a differential charge.
+   Fix: not made yet. The virtual grounds are to be drawn as mirror images
+   with equal neighbours; the row stands in ``signoff/pending``.

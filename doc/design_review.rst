@@ -51,12 +51,15 @@ built yet, the item stands in ``signoff/pending``.
      - Each integrator's loop crossover must reach 13 MHz in its
        integrating phase at ss_cold with wcs capacitors.
      - loop bench, row ``loop_crossover`` (each integrator's crossover in its
-       integrating phase); settle bench, row ``integrator_settling``.
+       integrating phase); settle bench, row ``integrator_settling``, which
+       the extracted integrator 1 misses by a step between its phases
+       (design note 3.12); it stands in ``signoff/pending``.
    * - 4
      - The benches as first planned did not fit 30 minutes of CI.
      - medium
-     - Power from the response run, offsets read 8 us after the ramp,
-       faults aimed at short benches, 800 us of whole-filter transient.
+     - Power from the response run, offsets read 5 us after the ramp,
+       faults aimed at short benches, 800 us of whole-filter transient,
+       extracted transistors with their fingers merged.
      - Every whole-filter bench prints ``cpu_s``; the measured speed, the
        time of the whole ``.ci/run`` and the CPU-minutes of each
        configuration are in the README. The test mode runs its three cycles
@@ -67,10 +70,9 @@ built yet, the item stands in ``signoff/pending``.
      - medium
      - The production procedure runs the sequence twice with vrefp and
        vrefn swapped and judges half the difference.
-     - Not finished yet: the bench of the two-pass read
-       (``benches/twopass.py`` and ``sweeps/twopass.toml``) is written, but
-       its make target and its recorded result are not, so the item stands
-       in ``signoff/pending``.
+     - ``make twopass`` (five seeds at tt, both vref polarities), recorded
+       in ``doc/twopass.rst``: half the difference is within 0.044 of the
+       allowance against 0.413 for a single pass.
    * - 6
      - Sampling capacitors of 0.5 pF put the in-band noise over budget.
      - medium
@@ -143,12 +145,13 @@ the shortest run that shows it.
    * - 2
      - The phase-margin rows could pass on the schematic although the
        requirement is for the extracted amplifier.
-     - Held for the plan. The switches, the CMFB and the capacitor array of
-       integrator 1 are drawn, but the OTA and the integrator are not, so
-       both rows are still judged on the schematic and the extracted
-       judgement stands in ``signoff/pending``.
-     - Not built yet: the loop bench with the extracted ota_fc and cmfb_sc
-       in all three integrators.
+     - Held for the plan. ota_fc, cmfb_sc, the switches and integrator 1
+       are drawn, and the ladder's configuration gives each its layout and
+       extracted netlist, so both rows are judged on the extracted
+       amplifier and CMFB.
+     - loop bench, rows ``ota_pm_phase1``, ``ota_pm_phase2`` and
+       ``cmfb_pm``, with the extracted integ1 and the extracted ota_fc and
+       cmfb_sc in integrators 2 and 3, every corner.
 
 3 Findings on the layout, model and logic plan
 -----------------------------------------------
@@ -182,9 +185,10 @@ the model.
      - The time budget left out runs, and the landing came near 1,000 us.
      - high
      - Every run is budgeted; integ1 runs beside the ladder; the test mode
-       runs its three cycles side by side. signoff still started that bench
-       late, and the run took 61.9 minutes, which stands in
-       ``signoff/pending``.
+       runs its three cycles side by side; the offset is read 5 us after
+       the ramp; the extracted transistors have their fingers merged. The
+       whole run took 39.1 minutes, and no single run used over 14.3
+       minutes of CPU.
      - The README records the time of ``.ci/run`` and the CPU-minutes of
        each configuration.
    * - 13
@@ -193,8 +197,9 @@ the model.
      - high
      - Command decks include ``$SIGNOFF_NETLIST`` first and then only the
        level files that define no cell in it.
-     - ``tests/test_command_decks.py``. The held-level part waits for the
-       model.
+     - ``tests/test_command_decks.py``; ``tests/test_benches.py`` keeps the
+       loaded branch of integrators 2 and 3 when integ1_top comes from its
+       schematic. The held-level part waits for the model.
    * - 14
      - With a constant level on every input only the weighted sum of the
        branches is seen.
@@ -202,13 +207,19 @@ the model.
      - Each branch steps on a clock of its own, V3 steps for the
        feedthrough, and least squares separates the charges with the
        termination; V1 carries its ladder loads.
-     - integ1_step bench, row ``integ1_charge_transfer``;
-       ``tests/test_integ1_step.py`` recovers known unequal ratios.
+     - integ1_step bench on the extracted integ1_top, row
+       ``integ1_charge_transfer`` at every corner;
+       ``tests/test_integ1_step.py`` recovers known unequal ratios; the
+       planted fault ``tests/faults/crossed_feedthrough.patch`` (the
+       feedthrough's bottom plates wired to the wrong halves of V3) is
+       caught by the row.
    * - 15
      - Drawn as one net, the loop-break pairs would fail LVS and the loop
        bench could not break the extracted loop.
      - medium
      - integ1 keeps the pairs apart; integ1_top holds the three straps and
        is what the ladder uses.
-     - ``spice/integ1.sp`` (integ1 and integ1_top). LVS of both waits for
-       their layout, which stands in ``signoff/pending``.
+     - ``spice/integ1.sp``, ``layout/integ1.tcl`` and
+       ``layout/integ1_top.tcl``; LVS of integ1 and of integ1_top in the
+       integ1 configuration, and the loop bench breaking the extracted
+       integ1.

@@ -58,11 +58,13 @@ which is what a test without the second pass would judge.
 3 Results
 ---------
 
-The run was ``make twopass`` on 2026-12-23, which calls
+The run was ``make twopass`` on 2026-12-23, which then called
 ``signoff sim sweeps/twopass.toml twopass --corner tt --samples 5
 --schematic -j 1 --out build/twopass/sim`` and then
 ``sweeps/twopass_table.py``. Every figure comes from the schematics of
-commit 8841606 with mismatch. The following table gives each error in mV and as a fraction of
+commit 8841606 with mismatch, before the cascode bias changed. Since
+integrator 1 was drawn the target runs the drawn cells extracted, and it
+has not been run again. The following table gives each error in mV and as a fraction of
 the allowance, which is about 6.1 mV for every integrator.
 
 .. list-table::

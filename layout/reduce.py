@@ -5,10 +5,14 @@
 # the extracted amplifier holds ten times the PSP instances of its schematic
 # and a whole-filter run takes two to three times as long. This script merges
 # the fingers of each transistor into one device with ng fingers, as the
-# schematic writes it, and drops dummies whose every terminal is a supply.
-# Every wire capacitance and every capacitor is kept.
+# schematic writes it, and drops dummies whose terminals are all supplies or
+# all one net.
+# Every wire capacitance and every capacitor is kept. Given the cell's
+# schematic, each merged transistor takes the name of the schematic device
+# with the same terminals and length, so that a bench can still read its
+# operating point by name.
 #
-#     python3 layout/reduce.py EXTRACTED.spice > REDUCED.spice
+#     python3 layout/reduce.py EXTRACTED.spice [SCHEMATIC.spice] > REDUCED.spice
 
 import re
 import sys
@@ -27,11 +31,28 @@ def number(text: str) -> float:
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def merged(devices: list[tuple]) -> list[str]:
+def schematic_names(text: str) -> dict:
+    """Schematic transistors by model, gate, bulk, drain and source as a set, and length."""
+    names, seen = {}, set()
+    for line in text.splitlines():
+        match = MOS.match(line)
+        if not match:
+            continue
+        name, d, g, s, b, model, rest = match.groups()
+        key = (model.lower(), g, b, tuple(sorted((d, s))), round(number(dict(VALUE.findall(rest))["l"]), 12))
+        if key in seen:
+            names.pop(key, None)                         # two alike: neither is named
+        else:
+            names[key] = (name, d)
+        seen.add(key)
+    return names
+
+
+def merged(devices: list[tuple], names: dict) -> list[str]:
     """One line for each transistor: its fingers, drain and source as the first one has them."""
     groups = OrderedDict()
     for name, d, g, s, b, model, values in devices:
-        if {d, g, s, b} <= SUPPLIES:
+        if {d, g, s, b} <= SUPPLIES or len({d, g, s, b}) == 1:
             continue
         key = (model, g, b, tuple(sorted((d, s))), values["l"], values["w"])
         if key in groups and groups[key]["d"] != d:      # a finger drawn the other way round
@@ -42,8 +63,14 @@ def merged(devices: list[tuple]) -> list[str]:
         for area in ("ad", "as", "pd", "ps"):
             group[area] += number(values[area])
     lines = []
-    for (model, g, b, _, l, w), group in groups.items():
+    for (model, g, b, pair, l, w), group in groups.items():
         ng = group["ng"]
+        named = names.get((model.lower(), g, b, pair, round(number(l), 12)))
+        if named:
+            group["name"] = named[0]
+            if named[1] != group["d"]:
+                group["d"], group["s"] = group["s"], group["d"]
+                group["ad"], group["as"], group["pd"], group["ps"] = group["as"], group["ad"], group["ps"], group["pd"]
         lines.append(f"{group['name']} {group['d']} {g} {group['s']} {b} {model} "
                      f"w={number(w) * ng:.6g} l={l} ng={ng} "
                      f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g} "
@@ -51,7 +78,8 @@ def merged(devices: list[tuple]) -> list[str]:
     return lines
 
 
-def reduce(text: str) -> str:
+def reduce(text: str, schematic: str = "") -> str:
+    names = schematic_names(schematic)
     out, devices = [], []
     for line in text.splitlines():
         match = MOS.match(line)
@@ -60,7 +88,7 @@ def reduce(text: str) -> str:
             devices.append((*match.groups()[:6], values))
             continue
         if line.lower().startswith(".ends"):
-            out += merged(devices)
+            out += merged(devices, names)
             devices = []
         out.append(line)
     if devices:
@@ -69,4 +97,5 @@ def reduce(text: str) -> str:
 
 
 if __name__ == "__main__":
-    sys.stdout.write(reduce(open(sys.argv[1]).read()))
+    schematic = open(sys.argv[2]).read() if len(sys.argv) > 2 else ""
+    sys.stdout.write(reduce(open(sys.argv[1]).read(), schematic))

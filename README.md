@@ -54,38 +54,40 @@ The ports of the IP are given in the following table.
 ## 2 Results
 
 The rows of the specification and of this project are given in the
-following table with their worst corner. Every figure comes from the
-schematic and from one whole run of `.ci/run` in a clean clone on
-2026-12-23 (`signoff run signoff/ladder.toml` and `signoff run
-signoff/integ1.toml`, corners tt, ss_cold and ff_hot). Both ended SIGNOFF
-OPEN. The switches, the CMFB and the capacitor array of integrator 1 are
-drawn, DRC and LVS clean, but the OTA and the integrator cell are not, so
-no whole-filter run uses an extracted netlist yet. The ideal LDI response
-of the ratio table has 0.100 dB of ripple to 200 kHz, -6.041 dB at
+following table with their worst corner. Unless the table says otherwise,
+every figure comes from one whole run of `.ci/run` in a clean clone of
+commit cefed11 on 2026-12-23 (`signoff run signoff/ladder.toml` and
+`signoff run signoff/integ1.toml`, corners tt, ss_cold and ff_hot). In that
+run integrator 1 is its extracted layout, and ota_fc, cmfb_sc, sw_tg and
+sw_n are extracted in integrators 2 and 3 as well, capacitance only, with
+each transistor's fingers merged into one device (`layout/reduce.py`).
+bias_casc, clkgen, testmux and the capacitor arrays of integrators 2 and 3
+are not drawn, so they are simulated from their schematics. The ideal LDI
+response of the ratio table has 0.100 dB of ripple to 200 kHz, -6.041 dB at
 100 kHz and 34.32 dB at 600 kHz (`python3 -m model.synth`).
 
 | row | figure | limit | worst (corner) | over the corners |
 |---|---|---|---|---|
-| function_typical | gain at 100 kHz less ideal LDI gain | -0.15 to 0.15 dB | +0.054 dB (tt) | tt only |
-| passband_gain_100k | the same, every corner | -0.15 to 0.15 dB | +0.078 dB (ff_hot) | +0.002 to +0.078 dB |
-| stopband_atten_600k | gain at 100 kHz less gain at 600 kHz | at least 32 dB | 34.36 dB (tt) | tt only |
-| thd_50k | THD, 0.6 Vppd at 50 kHz | at most -55 dBc | -72.6 dBc (ff_hot) | -82.9 to -72.6 dBc |
-| supply_power | mean supply power, two tones | at most 1.2 mW | 0.765 mW (tt) | tt only |
-| switch_settling | worst sampling branch, full swing | at most 0.1 % | 0.0023 % (ss_cold) | 0.0007 to 0.0023 % |
-| ota_pm_phase1 | differential phase margin, phase 1 | at least 55 deg | 76.9 deg (ff_hot) | 76.9 to 79.5 deg |
-| ota_pm_phase2 | differential phase margin, phase 2 | at least 55 deg | 75.1 deg (ss_cold) | 75.1 to 82.1 deg |
-| cmfb_pm | common-mode phase margin | at least 55 deg | 93.7 deg (ss_cold) | 93.7 to 96.4 deg |
-| startup_time | bias, and output common mode within 20 mV of vcm | at most 5 us | 1.62 us (ss_cold) | 1.50 to 1.62 us |
-| output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -5.3 to +4.5 mV (tt) | tt only |
-| held_level_int1 | held level error over its allowance | at most 1 | 0.053 (ss_cold) | 0.044 to 0.053 |
-| held_level_int2 | held level error over its allowance | at most 1 | 0.048 (ss_cold) | 0.037 to 0.048 |
-| held_level_int3 | held level error over its allowance | at most 1 | 0.076 (ss_cold) | 0.067 to 0.076 |
-| ota_gain_range | OTA gain at the output range ends | at least 60 dB | 67.0 dB (ff_hot) | 67.0 to 68.0 dB |
-| ota_op_fallbacks | amplifier bench points solved by the transient fallback | 0 | 0 | every corner |
-| ota_op_settled | node move in 20 us of transient from the operating point | at most 1 mV | 0.0001 mV (ff_hot) | every corner |
-| tail_headroom | input tail source to drain | at least 0.15 V | 0.229 V (ss_cold) | 0.229 to 0.284 V |
-| loop_crossover | integrator loop crossover, integrating phase | at least 13 MHz | 29.0 MHz (ff_hot) | 29.0 to 44.8 MHz |
-| integrator_settling | integrator settling error, 0.6 V input step | at most 0.05 % | 0.0064 % (ff_hot) | 0.0019 to 0.0064 % |
+| function_typical | gain at 100 kHz less ideal LDI gain | -0.15 to 0.15 dB | +0.044 dB (tt) | tt only |
+| passband_gain_100k | the same, every corner | -0.15 to 0.15 dB | +0.063 dB (ff_hot) | +0.007 to +0.063 dB |
+| stopband_atten_600k | gain at 100 kHz less gain at 600 kHz | at least 32 dB | 34.38 dB (tt) | tt only |
+| thd_50k | THD, 0.6 Vppd at 50 kHz | at most -55 dBc | -77.3 dBc (ss_cold) | -83.7 to -77.3 dBc |
+| supply_power | mean supply power, two tones | at most 1.2 mW | 0.769 mW (tt) | tt only |
+| switch_settling | worst sampling branch, full swing | at most 0.1 % | 0.0024 % (ss_cold) | 0.0001 to 0.0024 % |
+| ota_pm_phase1 | differential phase margin, phase 1 | at least 55 deg | 76.3 deg (ss_cold) | 76.3 to 78.7 deg |
+| ota_pm_phase2 | differential phase margin, phase 2 | at least 55 deg | 75.0 deg (ss_cold) | 75.0 to 81.4 deg |
+| cmfb_pm | common-mode phase margin | at least 55 deg | 94.1 deg (ss_cold) | 94.1 to 97.3 deg |
+| startup_time | bias, and output common mode within 20 mV of vcm | at most 5 us | 1.62 us (ss_cold) | 1.62 us |
+| output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -5.1 to +6.7 mV (tt) | tt only |
+| held_level_int1 | held level error over its allowance | at most 1 | 0.036 (ss_cold) | 0.006 to 0.036 |
+| held_level_int2 | held level error over its allowance | at most 1 | 0.035 (ss_cold) | 0.007 to 0.035 |
+| held_level_int3 | held level error over its allowance | at most 1 | 0.062 (ss_cold) | 0.032 to 0.062 |
+| ota_gain_range | OTA gain at the output range ends | at least 60 dB | 67.1 dB (ss_cold), rerun below | 67.1 to 69.1 dB |
+| ota_sat_margin | least Vds less Vdsat of the output stack at the range ends | at least 50 mV | 52.9 mV (ff_hot), rerun below | 52.9 to 55.5 mV |
+| ota_op_fallbacks, ota_op_settled | operating points by fallback; move in 20 us of transient | 0; at most 1 mV | 0; 0.0006 mV (ff_hot), rerun below | every corner |
+| tail_headroom | input tail source to drain | at least 0.15 V | 0.231 V (ss_cold) | 0.231 to 0.264 V |
+| loop_crossover | integrator loop crossover, integrating phase | at least 13 MHz | 20.7 MHz (ff_hot) | 20.7 to 26.0 MHz |
+| integrator_settling | integrator output move in its hold phase over its step | at most 0.05 % | 0.111 % (ff_hot), missed | 0.079 to 0.111 % |
 | switch_ron_tg | transmission gate, vcm plus and minus 0.18 V | at most 5 kohm | 4.04 kohm (ss_cold) | 0.89 to 4.04 kohm |
 | switch_ron_n | top-plate switch near vcmi | at most 5 kohm | 4.37 kohm (ff_hot) | 2.31 to 4.37 kohm |
 | clock_nonoverlap | gap between the phases | at least 3 ns | 5.37 ns (ff_hot) | 5.37 to 6.47 ns |
@@ -96,41 +98,68 @@ of the ratio table has 0.100 dB of ripple to 200 kHz, -6.041 dB at
 | testmux_routes, testmux_settle | wrong routes; 10 pF error at 2 us | 0; at most 0.1 % | 0; 0.034 % (ss_cold) | every corner |
 | test_transfers_min, _max | phase-1 pulses with step_en high | exactly 64 | 64 | every corner |
 | test_phases_held | phase pulses after the stop | 0 | 0 | every corner |
-| test_vg_error | virtual-ground error at the hold over its bound | at most 1 | 0.155 (ff_hot) | 0.131 to 0.155 |
-| integ1_charge_transfer | worst branch charge per clock against the table, integ1 alone | at most 0.5 % | 0.101 % (ff_hot), schematic only | 0.084 to 0.101 % |
+| test_vg_error | virtual-ground error at the hold over its bound | at most 1 | 0.132 (ss_cold) | 0.116 to 0.132 |
+| integ1_charge_transfer | worst branch charge per clock against the table, extracted integ1_top alone | at most 0.5 % | 0.118 % (ss_cold) | 0.087 to 0.118 % |
 | capbank1_ratio_geometry | drawn ratio against the table, extracted capbank1 | at most 0.1 % | 0.0002 % | geometry |
 | capbank1_feedthrough_geometry | drawn feedthrough ratio, extracted capbank1 | at most 0.5 % | 0.0015 % | geometry |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | | | not built yet (pending) | |
 
-The start-up bench reads each output's common mode against vcm where the
-next stage samples it. The static common-mode error was at most 10.6 mV
-at tt, 3.3 mV at ss_cold and 12.4 mV at ff_hot (integrator 2 in each).
+In that run the amplifier bench could not read the operating point of the
+extracted ota_fc, whose fingers were merged under new names. The merged
+devices now take their schematic names, and the bench was run again on the
+extracted ota_fc with `signoff sim signoff/ladder.toml ota_loop --corner C`
+on 2026-12-23. Its figures are given in the following table.
 
-The drawn cells of integrator 1, each clean in the kit's KLayout DRC and in
-LVS, are given in the following table with their areas from the same run.
-The integrator cell and its wrapper are not drawn yet, so integ1 has no
-area.
+| corner | gain at range ends (dB) | saturation margin (mV) | fallbacks | move from op (mV) |
+|---|---|---|---|---|
+| tt | 68.4 | 55.5 | 0 | 0.0001 |
+| ss_cold | 67.1 | 53.2 | 0 | 0.00004 |
+| ff_hot | 69.1 | 52.9 | 0 | 0.0006 |
+
+integrator_settling is missed on the extracted integrator 1 and stands in
+`signoff/pending`. Its output steps by 0.21 mV between the phases even
+before the input step, and the step goes away when the wiring capacitance
+of the two virtual grounds is left out, so the cause is their unequal
+parasitics (design note 3.12). The start-up bench reads each output's
+common mode against vcm where the next stage samples it.
+
+Integrator 1 is drawn in Magic by `layout/integ1.tcl` and
+`layout/integ1_top.tcl` (picture below, from `make layout-png`). The
+capacitor array is at the bottom with its bus lines at its top edge. Above
+it lie a channel of Metal3 tracks, the row of switches (top-plate switches
+to the west, transmission gates to the east), a channel of clock tracks,
+the TopMetal1 rails, and the amplifier turned a quarter with its inputs
+facing the virtual grounds, then the CMFB. Each drawn cell is clean in the
+kit's KLayout DRC and in LVS. Their areas from the same run are given in
+the following table.
 
 | cell | area (um^2) |
 |---|---|
 | sw_n | 12.3 |
 | sw_tg | 49.1 |
 | cmfb_sc | 1,045 |
+| ota_fc | 5,593 |
 | capbank1 (common centroid, one ring of dummies) | 29,483 |
+| integ1, integ1_top | 56,576 |
 
-The whole `.ci/run` took 61.9 minutes on 8 cores, just over the 60 minute
-target. `signoff/ladder.toml` took 61.4 minutes of wall time and 409
-CPU-minutes, and `signoff/integ1.toml`, run beside it, 15.0 minutes and 23
-CPU-minutes. The test mode's three cycles ran side by side at 50 s of CPU
-per simulated microsecond under full load, but signoff started that bench
-only after the offset samples, 37 minutes into the run, which set the
-critical path. The thd runs took 21 minutes of CPU each (24 s per
-microsecond) and the integ1_step runs 7.5 minutes each at reltol 1e-4.
+![integrator 1 as drawn](doc/img/integ1_top.png)
+
+The whole `.ci/run` took 39.1 minutes on 8 cores. `signoff/ladder.toml`
+used 234 CPU-minutes, and `signoff/integ1.toml`, run beside it, 36.2 minutes
+of wall time and 48 CPU-minutes. The slowest single run of either used
+14.3 minutes of CPU. The whole-filter runs went at 15 to 17 s
+of CPU per simulated microsecond; before the fingers were merged, a
+start-up run took 2.4 times as long as on the schematic.
 
 Every row, cell and fault of the specification that is not built yet, and
 every budget still missed, is listed in `signoff/pending`, which CI prints.
-The one planted fault so far (a clock generator whose phase gates take hold
-before its register) is caught by the clkgen bench.
+Two planted faults are caught: a clock generator whose phase gates take
+hold before its register (clkgen bench) and the feedthrough capacitor of
+integrator 1 wired to the wrong halves of V3 (integ1_charge_transfer,
+200 % at every corner).
+
+The crossings of the supply, temperature and process ranges are given in
+`doc/crossings.rst` and the two-pass test mode in `doc/twopass.rst`.
 
 ## 3 Test mode
 
