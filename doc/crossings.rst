@@ -371,7 +371,8 @@ following table gives every judged figure at the five crossings.
 3 Misses and failed runs
 ------------------------
 
-Three figures miss their rows, and the test-mode bench gave no figures.
+Three figures miss their rows, and the test-mode bench was run again on
+the drawn cells (section 4).
 
 The settling of integrator 2 at ss, 1.08 V and 85 C is 0.052 % against
 0.05 %, while integrators 1 and 3 read 0.002 % in the same run. This
@@ -389,8 +390,76 @@ At ss_bcs_cold one operating point of the amplifier bench took ngspice's
 transient fallback (section 1). The point had settled, since no node moved
 by more than 0.5 uV in 20 us, but the row counts fallbacks and is missed.
 
-The test-mode bench failed at every crossing before simulating. Integrator
-1 is now the cell integ1_top, whose netlist defines branch_sw. The bench
-leaves out every level file that defines a subcircuit of the netlist, so
-it drops the file that also defines branch, and integrators 2 and 3 find
-no subcircuit branch. Its seven rows are failures, not results.
+The test-mode bench failed at every crossing before simulating in that
+run. Integrator 1 had become the cell integ1_top, whose schematic netlist
+defines branch_sw, and the bench left out the level file that also defined
+the loaded branch of integrators 2 and 3. The switch set now has a level
+file of its own (design note 2.12), and the bench was run again as given
+in section 4.
+
+4 Test mode on the drawn cells
+------------------------------
+
+From their schematics, signoff's netlist of the test mode defines ota_fc
+twice, which the bench refuses, so the test mode was run at the crossings
+with integrator 1 extracted and ota_fc, cmfb_sc, sw_tg and sw_n extracted
+in integrators 2 and 3 (``signoff sim sweeps/crossings.toml testmode
+--corner C`` with ``--at`` as above, on 2026-12-23, commit 2d7ad8b's
+netlists). The following table gives its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff, 1.32 V, -20 C
+     - ss, 1.08 V, 85 C
+     - ff, 1.08 V, 85 C
+     - ff, wcs passives, 1.32 V, 85 C
+     - ss, bcs passives, 1.08 V, -20 C
+   * - held_ratio_int1
+     - max 1
+     - failed
+     - 0.044
+     - 0.029
+     - 0.011
+     - 0.033
+   * - held_ratio_int2
+     - max 1
+     - failed
+     - 0.043
+     - 0.030
+     - 0.011
+     - 0.032
+   * - held_ratio_int3
+     - max 1
+     - failed
+     - 0.085
+     - 0.071
+     - 0.036
+     - 0.059
+   * - transfers_min, transfers_max
+     - exactly 64
+     - failed
+     - 64
+     - 64
+     - 64
+     - 64
+   * - pulses_after_stop
+     - max 0
+     - failed
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vg_err_max_ratio
+     - max 1
+     - failed
+     - 0.214
+     - 0.207
+     - 0.115
+     - 0.132
+
+At ff, 1.32 V and -20 C the cycle that reads integrator 2 stopped with
+ngspice's "timestep too small", so the crossing has no test-mode figures.
+It stands in ``signoff/pending``.
