@@ -95,6 +95,19 @@ proc branch {channel net xv x y layer {xout ""}} {
     reach $channel $net $xv
 }
 
+# rings_to_rails X: the substrate and well rings of the transmission gate
+# centred at X carried west on Metal1 and up on Metal5 to the rails
+proc rings_to_rails {x} {
+    foreach {net dy x_via} [list vss -0.26 -3.0 vdd 5.7 -4.5] {
+        set yv [expr {$::y_row + $dy}]
+        set xv [expr {$x + $x_via}]
+        hwire m1 $yv $xv [expr {$x - 1.63}] 0.3
+        via $xv $yv 1 5
+        vwire m5 $xv $yv [set ::y_$net] 1.0
+        via $xv [set ::y_$net] 5 6 1.0 1.0
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
@@ -164,14 +177,7 @@ foreach {top vg kind} $top_switches {
 # short's well to vdd
 set y_ring [expr {$y_row - 1.0}]
 hwire m1 $y_ring [expr {$x_west + 1.63}] [expr {$x_west + 3.0}] 0.3
-foreach {net dy x_via} [list vss -0.26 -3.0 vdd 5.7 -4.5] {
-    set yv [expr {$y_row + $dy}]
-    set xv [expr {$x_west + $x_via}]
-    hwire m1 $yv $xv [expr {$x_west - 1.63}] 0.3
-    via $xv $yv 1 5
-    vwire m5 $xv $yv [set ::y_$net] 1.0
-    via $xv [set ::y_$net] 5 6 1.0 1.0
-}
+rings_to_rails $x_west
 
 # ----------------------------------------------------------------------------
 # Switch row, east: transmission gates
@@ -224,14 +230,7 @@ foreach net {step stepb} dx {2.6 3.4} {
 }
 
 # rings of the row to the rails, at its west end
-foreach {net dy x_via} [list vss -0.26 -3.0 vdd 5.7 -4.5] {
-    set yv [expr {$y_row + $dy}]
-    set xv [expr {$x_east + $x_via}]
-    hwire m1 $yv $xv [expr {$x_east - 1.63}] 0.3
-    via $xv $yv 1 5
-    vwire m5 $xv $yv [set ::y_$net] 1.0
-    via $xv [set ::y_$net] 5 6 1.0 1.0
-}
+rings_to_rails $x_east
 
 # ----------------------------------------------------------------------------
 # Amplifier and CMFB
