@@ -39,21 +39,24 @@ rp2b_2    low     p2b_2 50
 * DC paths for the switched-capacitor nodes
 * ----------------------------------------------------------------------------
 * With the switches held, the virtual grounds and cmc are purely capacitive at
-* DC. Each virtual ground returns to vcmi through 1 Gohm, where the sampling
-* switches put it. cmc returns through 1 Gohm to a servo that places it where
-* the clocked CMFB settles (output common mode at vcm); the gain of 100 makes
-* the leakage at cmc through 1 Gohm negligible. Both paths are inert above a
-* few kHz. vdiff offsets the inputs only for the DC gain sweep.
+* DC. Each virtual ground returns to vcmi, where the sampling switches put it,
+* through a 1 TH choke, which is a short at DC and above 1 Hz an open. A
+* 1 Gohm return turned the input pair's gate leakage into 11 mV of offset on
+* each gate and up to 21 uV of differential error at the range ends, and the
+* operating points there no longer converged reliably. cmc returns through
+* 1 Gohm to a servo that places it where the clocked CMFB settles (output
+* common mode at vcm); the gain of 100 makes the leakage at cmc through
+* 1 Gohm negligible. vdiff offsets the inputs only for the range search.
 
 vdiff     vd      0     0
 einp1     vgp1_s  vcmi  vd 0  0.5
 einn1     vgn1_s  vcmi  vd 0 -0.5
-rgp1      vgp1_s  vgp1  1g
-rgn1      vgn1_s  vgn1  1g
+lgp1      vgp1_s  vgp1  1e12
+lgn1      vgn1_s  vgn1  1e12
 einp2     vgp2_s  vcmi  vd 0  0.5
 einn2     vgn2_s  vcmi  vd 0 -0.5
-rgp2      vgp2_s  vgp2  1g
-rgn2      vgn2_s  vgn2  1g
+lgp2      vgp2_s  vgp2  1e12
+lgn2      vgn2_s  vgn2  1e12
 
 ecmc1     cmc1_s  0  vol='v(vbn) + 100*((v(outp1)+v(outn1))/2 - v(vcm))'
 rcmc1     cmc1_s  cmc1  1g
@@ -295,9 +298,13 @@ end
 * Secant steps over operating points find the input that puts the
 * differential output at each end of plus and minus 0.36 V, starting from
 * the 1 kHz gain, so every step stays inside the range; a DC sweep through
-* the rails needed the transient fallback to converge. A 1 kHz AC point at
-* each end then reads the gain.
+* the rails needed the transient fallback to converge. A search stops once
+* the output is within 0.1 mV of its end, so the range end is an input
+* that was solved and not an extrapolation. A 1 kHz AC point at each end
+* then reads the gain.
 
+set vd_hi = 1
+set vd_lo = 1
 foreach end 1 -1
   alter vdiff dc = 0
   op
@@ -306,19 +313,24 @@ foreach end 1 -1
   set xa = 0
   let xb = 0.36*$end/$a_lin
   set xb = "$&xb"
-  repeat 6
+  repeat 10
     alter vdiff dc = $xb
     op
     let vb = v(drvp1) - v(drvn1)
+    let miss = abs(vb - 0.36*$end)
+    if miss < 1e-4
+      echo "range end found at $xb V in, $&vb V out"
+      if $end > 0
+        set vd_hi = "$xb"
+      else
+        set vd_lo = "$xb"
+      end
+      break
+    end
     let xn = $xb + (0.36*$end - vb)*($xb - $xa)/(vb - $va)
     set xa = "$xb"
     set va = "$&vb"
     set xb = "$&xn"
-  end
-  if $end > 0
-    set vd_hi = "$xb"
-  else
-    set vd_lo = "$xb"
   end
 end
 let vd_hi = $vd_hi
@@ -356,7 +368,7 @@ if abs(vd_hi) < 1.99e-3 & abs(vd_lo) < 1.99e-3
   echo "gain_min_db = $gain_min"
   echo "sat_margin_min_mv = $margin_min"
 else
-  echo "DC sweep does not reach the output range"
+  echo "range search does not reach 0.36 V within 0.1 mV"
 end
 
 * ----------------------------------------------------------------------------
@@ -365,7 +377,16 @@ end
 * The transient starts from the operating point and runs 20 us; a true
 * operating point leaves every node that the figures use where it was.
 
+* The chokes become 1 nH wires for the transient. At 1 TH, and even at
+* 1 MH, the L/dt term of the first femtosecond steps swamps the matrix, and
+* the run either kicks the virtual grounds by 20 mV or stops on a timestep
+* too small. The inductance does not enter the operating point, and a true
+* one still leaves every node where it was with the inputs held.
+
 alter vdiff dc = 0
+foreach choke lgp1 lgn1 lgp2 lgn2
+  alter $choke = 1e-9
+end
 tran 10n 20u
 let tran_nodes = vector(9)
 let last = length(time) - 1

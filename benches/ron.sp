@@ -5,21 +5,25 @@ ron: on-resistance and branch settling of sw_tg and sw_n
 
 .options num_threads=1
 
-* vcmi tracks the OTA input pair, so it is modelled as a line through
-* 0.35 V at 1.08 V (ss_cold) and 0.75 V at 1.32 V (ff_hot). sw_n is
-* judged from 50 mV below to 100 mV above it.
-.param vcm   = {vdd/2}
-.param vcmi  = {0.35 + (vdd - 1.08)*5/3}
-.param swing = 0.18
+* vcmi tracks the input pair's Vgs over process, supply and temperature,
+* so it is read from bias_casc at each corner, and sw_n is judged from
+* 50 mV below to 100 mV above it.
+.param vcm        = {vdd/2}
+.param swing      = 0.18
 
 .csparam tg_low  = {vcm - swing}
 .csparam tg_high = {vcm + swing}
-.csparam n_low   = {vcmi - 0.05}
-.csparam n_high  = {vcmi + 0.10}
 .csparam v_mid   = {vcm}
-.csparam v_cmi   = {vcmi}
-.csparam v_final = {vcm + swing - vcmi}
 .csparam v_step  = {2*swing}
+
+* ----------------------------------------------------------------------------
+* vcmi from the bias generator
+* ----------------------------------------------------------------------------
+
+vdd_bias vdd_b  0      {vdd}
+iref     vdd_b  iref   10u
+rref     vdd_b  iref   1meg
+xbias    iref   vbp    vbpc   vbnc   vbn    vcmi_b vdd_b  0      bias_casc
 
 * ----------------------------------------------------------------------------
 * Gate drive
@@ -60,7 +64,7 @@ vphi    phi_src 0      pulse(0 {vdd} 5n 1n 1n 200n 400n)
 rphi    phi_src phi    50
 vphib   phib_src 0     pulse({vdd} 0 5n 1n 1n 200n 400n)
 rphib   phib_src phib  50
-vcmi    cmi_src 0      {vcmi}
+vcmi    cmi_src 0      {vcm}
 rcmi    cmi_src cmi    200
 
 xbtg    sig     bottom phi    phib   vdd    0      sw_tg
@@ -69,14 +73,30 @@ xcs     bottom  top    cap_cmim w=25.82u l=25.82u
 cbottom bottom  0      100f
 xbn     top     cmi    phi    0      sw_n
 
-.ic v(bottom)={vcm - swing} v(top)={vcmi}
+.ic v(bottom)={vcm - swing}
 
-.dc vx 0.2 1.0 0.005
-.tran 0.05n 120n
+* An ideal switch holds the top plate on vcmi, as the other phase's
+* switch does in the filter, and opens 2 ns before the sampling edge.
+vpre    pre     0      pulse(1 0 3n 0.1n 0.1n 1 2)
+spre    top     cmi    pre    0      precharge
+.model precharge sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 .control
 set num_threads=1
-run
+
+* bias level first, then the sweeps around it
+op
+let vcmi_v  = v(vcmi_b)
+let vcmi_lo = vcmi_v - 0.05
+let vcmi_hi = vcmi_v + 0.10
+set vcmi_s  = "$&vcmi_v"
+set n_low   = "$&vcmi_lo"
+set n_high  = "$&vcmi_hi"
+echo "vcmi_v = $&vcmi_v"
+alter vcmi dc = $vcmi_s
+
+dc vx 0.2 1.0 0.005
+tran 0.05n 120n
 
 * on-resistance figures
 setplot dc1
@@ -92,9 +112,9 @@ let n_vcmi = -1
 meas dc tg_max max ron_tg from=$&tg_low to=$&tg_high
 meas dc tg_min min ron_tg from=$&tg_low to=$&tg_high
 meas dc tg_vcm find ron_tg at=$&v_mid
-meas dc n_max  max ron_n  from=$&n_low  to=$&n_high
-meas dc n_min  min ron_n  from=$&n_low  to=$&n_high
-meas dc n_vcmi find ron_n  at=$&v_cmi
+meas dc n_max  max ron_n  from=$n_low  to=$n_high
+meas dc n_min  min ron_n  from=$n_low  to=$n_high
+meas dc n_vcmi find ron_n  at=$vcmi_s
 
 if tg_max > 0 & tg_min > 0 & tg_vcm > 0
   echo "ron_tg_max_ohm = $&tg_max"
@@ -109,6 +129,7 @@ end
 
 * settling, 0.1 % of the 0.72 Vppd step
 setplot tran1
+let v_final = v_mid + v_step/2 - $vcmi_s
 let error = abs(v(bottom) - v(top) - v_final)
 let limit = 1e-3*v_step
 let settle_at = -1

@@ -41,12 +41,12 @@ vip   inp  vcm   pwl(0 0 6.55u 0 6.56u 0.3)
 vin   inn  vcm   pwl(0 0 6.55u 0 6.56u -0.3)
 
 .options method=gear reltol=1e-4 num_threads=1
-.save v(tp) v(bp) v(tn) v(bn) v(q1e) v(q2e) v(xl.p1) v(xl.p2)
+.save v(tp) v(bp) v(tn) v(bn) v(q1e) v(q2e) v(xl.p1) v(xl.p2) v(xl.p1e) v(xl.p2e)
 + v(xl.v1p) v(xl.v1n) v(xl.v2p) v(xl.v2n) v(outp) v(outn)
 .control
 tran 5n 8u 0 5n uic
 wrdata settle_branch.txt (v(tp)-v(bp))-(v(tn)-v(bn)) v(q1e) v(q2e)
-wrdata settle_ladder.txt v(xl.p1) v(xl.p2) v(xl.v1p)-v(xl.v1n) v(xl.v2p)-v(xl.v2n) v(outp)-v(outn)
+wrdata settle_ladder.txt v(xl.p1) v(xl.p2) v(xl.p1e) v(xl.p2e) v(xl.v1p)-v(xl.v1n) v(xl.v2p)-v(xl.v2n) v(outp)-v(outn)
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

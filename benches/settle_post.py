@@ -34,19 +34,21 @@ def branch_error_pct(data):
     return 100.0 * max(errors) / SWING
 
 
-def integrator_error_pct(time, phase, other, out):
+def integrator_error_pct(time, phase, early, other_early, out):
     """Movement during the hold phase over the step made in the integrating phase.
 
     The output is read at the start of its integrating phase, 3 ns before its
-    end and 3 ns before the end of the following hold phase: both reads come
-    before the early phase opens the top plates, ahead of the kick that the
-    switches give as they open. Of the integrating phases
-    after the input step, the one with the largest step is judged.
+    early phase falls and 3 ns before the hold phase's early phase falls, so
+    both reads come ahead of the kick that the top-plate switches give as
+    they open. The early lead reaches 3.45 ns at ss, 1.08 V, 85 C, so a read
+    timed from the main phases would land inside that kick. Of the
+    integrating phases after the input step, the one with the largest step
+    is judged.
     """
     level = 0.5 * (phase.max() + phase.min())
     starts = measure.crossings(time, phase, level, rising=True)
-    ends = measure.crossings(time, phase, level, rising=False)
-    hold_ends = measure.crossings(time, other, level, rising=False)
+    ends = measure.crossings(time, early, level, rising=False)
+    hold_ends = measure.crossings(time, other_early, level, rising=False)
     starts = starts[starts > STEP_AT]
     if len(starts) < 2:
         raise measure.MeasureError("too few phases after the step")
@@ -67,12 +69,12 @@ def integrator_error_pct(time, phase, other, out):
 
 def figures(folder):
     branch = measure.read_wrdata(folder / "settle_branch.txt", 3)
-    ladder = measure.read_wrdata(folder / "settle_ladder.txt", 5)
-    time, phase1, phase2, v1, v2, v3 = ladder.T
+    ladder = measure.read_wrdata(folder / "settle_ladder.txt", 7)
+    time, phase1, phase2, early1, early2, v1, v2, v3 = ladder.T
     result = {"error_pct": branch_error_pct(branch)}
-    result["int1_error_pct"] = integrator_error_pct(time, phase1, phase2, v1)
-    result["int2_error_pct"] = integrator_error_pct(time, phase2, phase1, v2)
-    result["int3_error_pct"] = integrator_error_pct(time, phase1, phase2, v3)
+    result["int1_error_pct"] = integrator_error_pct(time, phase1, early1, early2, v1)
+    result["int2_error_pct"] = integrator_error_pct(time, phase2, early2, early1, v2)
+    result["int3_error_pct"] = integrator_error_pct(time, phase1, early1, early2, v3)
     result["int_error_max_pct"] = max(result[f"int{n}_error_pct"] for n in (1, 2, 3))
     return result
 

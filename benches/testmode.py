@@ -48,7 +48,11 @@ def deck_text(title: str, select: tuple[int, int], swap: bool = False) -> str:
     lines += [f'.include "{path}"' for path in includes]
     lines += [f".param sel0={select[0]} sel1={select[1]}", ""]
     lines += ["* reltol 1e-3 halves the run time; held levels are judged to 3 %.",
-              ".options method=gear reltol=1e-3 num_threads=1",
+              "* rshunt gives every node 1 Tohm to ground. Without it the cycle of integrator 2",
+              "* stopped on a timestep too small as mux_en rose at ff, 1.32 V and -20 C, where the",
+              "* stacked and held nodes have almost no leakage; 1 Tohm droops a held 1 pF by",
+              "* 0.002 % in 22 us.",
+              ".options method=gear reltol=1e-3 rshunt=1e12 num_threads=1",
               ".save " + " ".join(nodes),
               ".control"]
     if swap:

@@ -15,10 +15,14 @@ string-referenced bias_casc, from
 ``signoff sim signoff/ladder.toml ota_loop --corner C --schematic`` at the
 sign-off corners and ``signoff sim sweeps/crossings.toml ota_loop --corner C
 --schematic`` with ``--at vdd=V --at temp=T`` where given, run on
-2026-12-23. The passive crossings are the corners ff_wcs_hot and
+2026-12-23 with the virtual grounds returned through chokes (Design notes,
+note 2.15). The passive crossings are the corners ff_wcs_hot and
 ss_bcs_cold of ``sweeps/crossings.toml``. The saturation margin is the least
 of Vds less Vdsat over the sinks, cascodes and top sources at the two ends
-of the output range. The following table gives the results.
+of the output range, and every search ended within 0.1 mV of 0.36 V. No
+operating point took the transient fallback, and no node moved by more
+than 0.0001 mV in the 20 us transient. The following table gives the
+results.
 
 .. list-table::
    :header-rows: 1
@@ -30,68 +34,100 @@ of the output range. The following table gives the results.
      - CM margin (deg)
      - tail (V)
    * - tt
-     - 68.4
+     - 68.5
      - 55.5
-     - 83.8, 74.2
+     - 83.8, 74.1
      - 82.0
-     - 0.234
+     - 0.258
    * - ss_cold
-     - 67.3
-     - 53.3
-     - 84.4, 75.7
+     - 67.2
+     - 53.2
+     - 84.4, 75.6
      - 77.0
-     - 0.229
+     - 0.240
    * - ff_hot
      - 69.2
      - 52.9
      - 83.0, 72.0
      - 82.7
-     - 0.273
+     - 0.270
    * - ff, 1.32 V, -20 C
      - 71.3
      - 93.6
-     - 83.1, 72.0
+     - 83.0, 71.9
      - 82.2
-     - 0.226
+     - 0.256
    * - ss, 1.08 V, 85 C
-     - 61.6
+     - 61.5
      - 13.1
      - 83.8, 74.8
      - 80.5
-     - 0.249
+     - 0.261
    * - ff, 1.08 V, 85 C
-     - 61.5
+     - 61.6
      - 12.3
-     - 82.4, 71.5
-     - 81.7
-     - 0.208
+     - 82.3, 71.3
+     - 81.8
+     - 0.243
    * - ff, wcs passives, 1.32 V, 85 C
      - 69.2
      - 53.2
      - 84.1, 74.5
      - 82.8
-     - 0.305
+     - 0.314
    * - ss, bcs passives, 1.08 V, -20 C
-     - 66.9
-     - 47.3
-     - 83.3, 73.3
+     - 67.2
+     - 53.2
+     - 83.3, 73.2
      - 77.3
-     - 0.196
+     - 0.207
 
 Every crossing keeps 60 dB of gain at the ends of the output range, 55
 degrees of phase margin and 150 mV across the tail. The 50 mV saturation
-budget of the plan holds at the three sign-off corners and at two
-crossings, and ss_bcs_cold misses it only through the range search
-(below). At 1.08 V and 85 C it cannot hold on either process, because
+budget of the plan holds at the three sign-off corners and at three
+crossings. At 1.08 V and 85 C it cannot hold on either process, because
 the sink and its cascode need 0.33 V of the 0.36 V that each side has at
 the range end (Design notes, note 1.10), and the gain there stays 1.5 dB
 above its budget.
 
-At ss_bcs_cold one operating point of the range search took the transient
+The tail column moved by -3 to +35 mV from the earlier run with 1 Gohm
+returns, because the gates now sit at vcmi and no longer carry their
+leakage drop across 1 Gohm. The bias bench still returns its gates through
+1 Gohm, so its tail_headroom figure can be off by as much. The gain, the
+saturation margin and the phase margins moved by at most 0.1 dB, 0.1 mV
+and 0.2 degrees at the crossings that searched correctly before.
+At ss_bcs_cold one operating point of the old search took the transient
 fallback, and the search stopped with 0.376 V of differential output
-instead of 0.36 V, which pushes the low output 8 mV further down onto
-its NMOS cascode. The same deck with ten search steps in place of six
-reaches 0.362 V and reads 53.2 mV and 67.2 dB.
+instead of 0.36 V, which read 47.3 mV and 66.9 dB.
+
+The same bench was run on the extracted ota_fc, cmfb_sc, sw_tg and sw_n
+with ``signoff sim signoff/ladder.toml ota_loop --corner C`` on the same
+date. Its figures are given in the following table, and each is within
+0.2 dB and 0.1 mV of the run before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at range ends (dB)
+     - saturation margin (mV)
+     - fallbacks
+     - move from op (mV)
+   * - tt
+     - 68.5
+     - 55.5
+     - 0
+     - 0.00001
+   * - ss_cold
+     - 67.2
+     - 53.2
+     - 0
+     - 0.00003
+   * - ff_hot
+     - 69.2
+     - 52.9
+     - 0
+     - 0.00002
 
 2 Every bench at the crossings
 ------------------------------
@@ -290,13 +326,13 @@ following table gives every judged figure at the five crossings.
      - 1370 met
      - 889 met
      - 4040 met
-   * - ron.ron_n_max_ohm (ohm)
+   * - ron.ron_n_max_ohm (ohm), vcmi from bias_casc
      - max 5000
-     - 5467 missed
-     - 2503 met
-     - 1599 met
-     - 4372 met
-     - 2312 met
+     - 3113 met
+     - 4232 met
+     - 4627 met
+     - 3147 met
+     - 4497 met
    * - clkgen.nonoverlap_ns (ns)
      - min 3
      - 4.057 met
@@ -371,24 +407,34 @@ following table gives every judged figure at the five crossings.
 3 Misses and failed runs
 ------------------------
 
-Three figures miss their rows, and the test-mode bench was run again on
-the drawn cells (section 4).
+Three figures missed their rows in that run, and the test-mode bench was
+run again on the drawn cells (section 4).
 
-The settling of integrator 2 at ss, 1.08 V and 85 C is 0.052 % against
-0.05 %, while integrators 1 and 3 read 0.002 % in the same run. This
-crossing has the least saturation margin of the amplifier bench (13.1 mV)
-and 61.6 dB of gain at the range ends (section 1), but the cause of the
-slow integrator 2 has not been traced.
+The settling of integrator 2 at ss, 1.08 V and 85 C read 0.052 % against
+0.05 %, because the bench read the output inside the kick of the opening
+top-plate switches where the early phase leads by 3.45 ns (design note
+2.14). Read ahead of the early phase on the schematic, the integrators give
+0.0199, 0.0003 and 0.0007 % there. With integrator 1 extracted the crossing
+first read 0.058 %, and it reads 0.0490 % after three changes to the
+capacitor array's routing (design note 3.13, ``signoff sim
+sweeps/crossings.toml settle --corner ss_cold --at vdd=1.08 --at temp=85``
+on 2026-12-23). Run the same way with integrator 1 extracted, the other
+crossings read 0.0038 % (ff, 1.32 V, -20 C), 0.0023 % (ff, 1.08 V, 85 C),
+0.0005 % (ff_wcs_hot) and 0.0020 % (ss_bcs_cold).
 
-The on-resistance of sw_n at ff, 1.32 V and -20 C is 5467 ohm against
-5000 ohm. The bench sweeps the switch from 50 mV below to 100 mV above a
-modelled vcmi of 0.75 V at 1.32 V, and the cold NMOS threshold leaves
-little overdrive at 0.85 V. The bias bench gives 0.695 V for vcmi at this
-crossing, and sw_n reads 2154 ohm at the bench's 0.75 V.
+The on-resistance of sw_n at ff, 1.32 V and -20 C read 5467 ohm against
+5000 ohm, because the bench then swept the switch around a modelled vcmi of
+0.75 V, where the bias bench gives 0.695 V at this crossing. The bench now
+reads vcmi from bias_casc (design note 2.13), and the ron row of section 2
+comes from ``signoff sim sweeps/crossings.toml ron --corner C --schematic``
+with that bench, run on 2026-12-23. Every crossing meets the row, and the
+highest reading is 4627 ohm at ff, 1.08 V and 85 C.
 
 At ss_bcs_cold one operating point of the amplifier bench took ngspice's
-transient fallback (section 1). The point had settled, since no node moved
-by more than 0.5 uV in 20 us, but the row counts fallbacks and is missed.
+transient fallback in that run, and the ota_loop rows of the table above
+come from the bench before the change of design note 2.15. With its
+virtual grounds returned through chokes, the bench converges every
+operating point at every crossing, and section 1 gives its figures.
 
 The test-mode bench failed at every crossing before simulating in that
 run. Integrator 1 had become the cell integ1_top, whose schematic netlist
@@ -419,47 +465,89 @@ netlists). The following table gives its rows.
      - ss, bcs passives, 1.08 V, -20 C
    * - held_ratio_int1
      - max 1
-     - failed
+     - 0.020
      - 0.044
      - 0.029
      - 0.011
      - 0.033
    * - held_ratio_int2
      - max 1
-     - failed
+     - 0.018
      - 0.043
      - 0.030
      - 0.011
      - 0.032
    * - held_ratio_int3
      - max 1
-     - failed
+     - 0.040
      - 0.085
      - 0.071
      - 0.036
      - 0.059
    * - transfers_min, transfers_max
      - exactly 64
-     - failed
+     - 64
      - 64
      - 64
      - 64
      - 64
    * - pulses_after_stop
      - max 0
-     - failed
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - vg_err_max_ratio
      - max 1
-     - failed
+     - 0.093
      - 0.214
      - 0.207
      - 0.115
      - 0.132
 
-At ff, 1.32 V and -20 C the cycle that reads integrator 2 stopped with
-ngspice's "timestep too small", so the crossing has no test-mode figures.
-It stands in ``signoff/pending``.
+At ff, 1.32 V and -20 C the cycle that reads integrator 2 first stopped
+with ngspice's "timestep too small" at 20.503 us, as the buffered mux_en
+crossed its threshold, with ngspice naming vcm. The decks now give every
+node 1 Tohm to ground (Design notes, note 2.15), and the figures of that
+column come from ``signoff sim sweeps/crossings.toml testmode --corner
+ff_hot --at vdd=1.32 --at temp=-20``, run on 2026-12-23 with the netlists
+of the current tree, which equal commit 2d7ad8b's for these cells. The
+other four columns come from the run before the change. The cycles of integrators 1 and 3 had finished before the change, and their
+held levels moved by 0.13 and 0.11 mV with it, which is 2 % of the
+allowance. The run at tt is given in the following table.
+It comes from ``signoff sim signoff/ladder.toml testmode --corner tt``, run
+on 2026-12-23 with the change, and each figure lies within the range that
+the sign-off run of commit cefed11 gave over tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - sign-off run, three corners
+   * - held_ratio_int1
+     - max 1
+     - 0.031
+     - 0.006 to 0.036
+   * - held_ratio_int2
+     - max 1
+     - 0.028
+     - 0.007 to 0.035
+   * - held_ratio_int3
+     - max 1
+     - 0.054
+     - 0.032 to 0.062
+   * - transfers_min, transfers_max
+     - exactly 64
+     - 64
+     - 64
+   * - pulses_after_stop
+     - max 0
+     - 0
+     - 0
+   * - vg_err_max_ratio
+     - max 1
+     - 0.122
+     - 0.116 to 0.132

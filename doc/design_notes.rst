@@ -179,6 +179,7 @@ the corner named.
    before. The amplifier's phase margins moved by under 2 degrees, and
    those of the loop bench at tt by under 0.3 degrees.
 
+
 2 Benches
 ---------
 
@@ -255,6 +256,105 @@ the corner named.
    of integrators 2 and 3 was left out and every run stopped.
    Fix: branch_sw has a level file of its own, and a test covers the case.
 
+2.13 Top-plate switch judged at a modelled vcmi
+   Cause: the ron bench placed vcmi on a line through 0.35 V at 1.08 V and
+   0.75 V at 1.32 V, fitted to ss_cold and ff_hot of an earlier bias. The
+   line ignores temperature, and the string-referenced bias_casc gives
+   0.383 V at ss_cold and 0.695 V at ff, 1.32 V, -20 C, so sw_n was judged
+   67 mV too low at ss_cold and 55 mV too high at that crossing, where it
+   read 5467 ohm at 0.85 V.
+   Fix: the bench reads vcmi from bias_casc at each corner and judges sw_n
+   from 50 mV below to 100 mV above it; an ideal switch starts the top
+   plate on the same level. The highest reading over the corners and
+   crossings is 4627 ohm at ff, 1.08 V, 85 C.
+
+2.14 Settling read inside the early phase's kick
+   Cause: the settle bench read each output 3 ns before its phase fell,
+   not before the early phase as note 2.6 intends. At ss, 1.08 V and 85 C
+   the early phases lead by 3.45 ns, against 1.73 to 2.84 ns elsewhere, so
+   both reads landed inside the kick of the opening top-plate switches. On
+   integrator 2 the kick at the end of its own phase and the one at the end
+   of the hold phase have opposite signs and grow with the output, and its
+   largest step (87.7 mV, ending at 216 mV) read 0.052 % against 0.05 %.
+   Read 3 ns before the early phase, the output moves by 0.3 uV in the hold
+   phase. On integrator 1 the two kicks cancelled instead and hid a real
+   move of 35 uV on 178 mV (0.020 %) on the schematic.
+   Fix: the bench saves p1e and p2e and takes each read 3 ns before the
+   matching early phase falls; its test puts a kick after each early edge.
+   The circuit is unchanged, and a shorter early lead in clkgen was not
+   tried, since the lead already spans 1.7 to 3.45 ns against its 1.5 ns
+   floor.
+
+   The following table compares the two reads. The bench's figure is from
+   the unchanged settle deck, and the early read is from a copy of it that
+   also saves p1e and p2e, both run as ``signoff sim ... settle --corner C
+   --schematic`` with ``--at`` at the crossings on 2026-12-23.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner or crossing
+        - early lead (ns)
+        - bench's read, worst (%)
+        - early read, integrators 1, 2, 3 (%)
+      * - tt
+        - 2.36
+        - 0.0029
+        - 0.0008, 0.0012, 0.0030
+      * - ss_cold
+        - 2.64
+        - 0.0019
+        - 0.0037, 0.0016, 0.0003
+      * - ff_hot
+        - 2.30
+        - 0.0070
+        - 0.0020, 0.0038, 0.0070
+      * - ff, 1.32 V, -20 C
+        - 1.73
+        - 0.0057
+        - 0.0015, 0.0025, 0.0057
+      * - ss, 1.08 V, 85 C
+        - 3.45
+        - 0.0522
+        - 0.0199, 0.0003, 0.0007
+      * - ff, 1.08 V, 85 C
+        - 2.84
+        - 0.0029
+        - 0.0006, 0.0011, 0.0028
+      * - ff_wcs_hot
+        - 2.30
+        - 0.0051
+        - 0.0011, 0.0030, 0.0051
+      * - ss_bcs_cold
+        - 2.65
+        - 0.0006
+        - 0.0001, 0.0006, 0.0001
+
+2.15 Operating points and a test cycle lost where the ranges cross
+   Cause: in the amplifier bench at ss_bcs_cold, the input pair's gate
+   leakage of 11 pA flowed through the 1 Gohm returns of the virtual
+   grounds. Each gate sat 10.9 mV above vcmi, and as the outputs swung,
+   the leakage difference took 18 to 21 uV of the 130 uV input at the
+   range ends. The operating points there then depended on the path of
+   Newton and gmin stepping. Inputs 0.014 uV apart gave outputs 11 mV
+   apart, one point converged to an output of zero, and one needed the transient
+   fallback, so the search stopped at 0.376 V. Tighter tolerances made
+   most points fall back. In the test mode, the cycle of integrator 2 at
+   ff, 1.32 V and -20 C stopped with a timestep too small at 20.503 us, as
+   the buffered mux_en crossed its threshold, and ngspice named vcm. Three
+   attempts were made on a copy of that deck run to 20.6 us: itl4 raised
+   to 100 stopped at the same point, while the trapezoidal method and
+   rshunt of 1 Tohm both went through.
+   Fix: the virtual grounds of the amplifier bench return through 1 TH
+   chokes, which are shorts at DC and opens above 1 Hz, and the search
+   stops within 0.1 mV of the range end. Every operating point converges
+   without the fallback, and ss_bcs_cold reads 67.2 dB and 53.2 mV. The
+   chokes become 1 nH wires for the 20 us transient, because at 1 TH or
+   1 MH the L/dt term of the first femtosecond steps swamps the matrix.
+   The test-mode decks keep gear and set rshunt to 1 Tohm, which droops a
+   held 1 pF by 0.002 % over the cycle. The node left without a DC path
+   was not identified.
+
 3 Layout
 --------
 
@@ -325,17 +425,58 @@ was found by the kit's KLayout DRC or by LVS in a scratch run.
    dummies left out (layout/reduce.py). Every capacitance is kept, and
    signoff matches the netlist against the schematic.
 
-3.12 Integrator 1's output steps between phases when extracted
-   Cause: with the extracted integ1 the settle bench reads 0.079 to
-   0.111 % against 0.05 % (0.0008 % on the schematic at tt). The output of
-   integrator 1 steps by 0.21 mV from phase 1 to phase 2 before the input
-   step as well, so the figure is a signal-independent step and not slow
-   settling. Removing the outputs' coupling, the amplifier's or the CMFB's
-   inner wiring, or the extracted junction areas left it unchanged; removing
-   the wiring capacitance of the virtual grounds brought it to 0.0010 %.
-   The two virtual grounds are not routed as mirror images (xn and xp see
-   45 and 51 fF to vss, and the test capacitor's top plates 13.2 and
-   6.0 fF across the halves), so the common-mode move of the virtual
-   grounds between the phases leaves a differential charge.
-   Fix: not made yet. The virtual grounds are to be drawn as mirror images
-   with equal neighbours; the row stands in ``signoff/pending``.
+3.12 Integrator 1's output moved while it held, when extracted
+   Cause: with the extracted integ1 the settle bench read 0.079 to
+   0.111 % against 0.05 % (0.0008 % on the schematic at tt). Removing the
+   outputs' coupling, the amplifier's or the CMFB's inner wiring, or the
+   extracted junction areas left it unchanged; removing the wiring
+   capacitance of the virtual grounds brought it to 0.0010 %. Two effects
+   were found in that capacitance. First, xn and xp were not drawn alike
+   (45 and 51 fF to vss, 13.2 and 6.0 fF to the test capacitor's top plates
+   across the halves), so the common-mode move of the virtual grounds
+   between the phases left a differential step of 0.21 mV even with no
+   signal. Second, with that step gone (0.009 mV) the figure was still
+   0.091 % at tt: each integrating unit coupled about 0.06 fF along each
+   edge into the bottom plates of neighbouring input, termination and
+   feedback units, whose bottom plates move while integrator 1 holds. That
+   came to an effective 4.9 fF across the virtual grounds, or 0.2 mV of
+   held output for the 0.6 V input step.
+   Fix: in capbank1 the virtual-ground bus lines lie in an xn pair and an
+   xp pair, each between two shield lines on the dummy net, and all their
+   top-plate tracks start at the westmost of them; the rows below the band
+   take mirrored track heights, and the band's tracks all run its full
+   width. In integ1 both virtual-ground tracks span the same length between
+   two vcmi tracks, and their risers run between two vcmi shields. The
+   integrating capacitor's rows now lie together next to the band with the
+   test capacitor above them, so only two edges of each half face a moving
+   bottom plate. xn and xp differ by under 2 fF on every net, the moving
+   bottom plates couple an effective 0.25 fF, and the settle bench reads
+   0.0028 % at tt on the extracted integ1 (note 3.13 gives the run).
+
+3.13 Integrator 1 slow at ss, 1.08 V and 85 C when extracted
+   Cause: with the bench reading ahead of the early phase (note 2.14), the
+   extracted integrator 1 read 0.058 % against 0.05 % at this crossing,
+   against 0.020 % for its schematic and 0.023 % for its schematic with
+   the amplifier, CMFB and switches extracted. Its loop crossover in
+   phase 1 fell from 25.5 MHz to 18.3 MHz once the cell was drawn, and the
+   output settled with a time constant near 11 ns. Removing the
+   extracted capacitance of the outputs from the loop bench raised the
+   crossover to 22.2 MHz, that of the branch plates to 20.5 MHz and that
+   of the virtual grounds to 20.0 MHz. Most of the outputs' capacitance
+   lies in capbank1: the integrating capacitors' bottom plates to the
+   substrate, which is inherent, and 49 fF between outp and outn, which
+   counts twice for a differential output.
+   Attempts, each run as ``signoff sim sweeps/crossings.toml settle
+   --corner ss_cold --at vdd=1.08 --at temp=85`` on 2026-12-23:
+   (1) the integrating capacitors' output lines at the two ends of the
+   east bus, a shield between the virtual-ground pairs and Metal4 tracks
+   3 um apart: 0.0553 %; (2) every bus line cut to run from its lowest
+   track up, and the virtual grounds' tracks made equally long: 0.0527 %;
+   (3) the bottom-plate tracks on Metal3 under the array, so that a track
+   under the other half's plates stays further from them: outp to outn
+   27.5 fF in capbank1, crossover 19.0 MHz, 0.0490 %.
+   Fix: the third attempt is kept. The crossing is met with 2 % to spare,
+   and the sign-off corners read 0.0028 % (tt), 0.0079 % (ss_cold) and
+   0.0035 % (ff_hot) in the same set of runs. A larger margin needs a
+   faster amplifier or less capacitance across the outputs inside the
+   array.

@@ -51,9 +51,10 @@ built yet, the item stands in ``signoff/pending``.
      - Each integrator's loop crossover must reach 13 MHz in its
        integrating phase at ss_cold with wcs capacitors.
      - loop bench, row ``loop_crossover`` (each integrator's crossover in its
-       integrating phase); settle bench, row ``integrator_settling``, which
-       the extracted integrator 1 misses by a step between its phases
-       (design note 3.12); it stands in ``signoff/pending``.
+       integrating phase); settle bench, row ``integrator_settling``, read
+       ahead of the early phase (design note 2.14) and met by the extracted
+       integrator 1 at every corner and at ss, 1.08 V, 85 C after the
+       capacitor array was routed again (design notes 3.12 and 3.13).
    * - 4
      - The benches as first planned did not fit 30 minutes of CI.
      - medium

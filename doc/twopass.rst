@@ -63,9 +63,11 @@ The run was ``make twopass`` on 2026-12-23, which then called
 --schematic -j 1 --out build/twopass/sim`` and then
 ``sweeps/twopass_table.py``. Every figure comes from the schematics of
 commit 8841606 with mismatch, before the cascode bias changed. Since
-integrator 1 was drawn the target runs the drawn cells extracted, and it
-has not been run again. The following table gives each error in mV and as a fraction of
-the allowance, which is about 6.1 mV for every integrator.
+integrator 1 was drawn the target runs the drawn cells extracted, and its
+decks give every node 1 Tohm to ground (Design notes, note 2.15); it has
+not been run again since either change. The following table gives each
+error in mV and as a fraction of the allowance, which is about 6.1 mV for
+every integrator.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@
 #
 # Top-plate tracks on TopMetal2 cross other capacitors' top plates, which
 # all sit at a virtual ground or at vcmi, so no signal couples through them.
-# Bottom plates are routed on Metal4 under the Metal5 plates, which shield
+# Bottom plates are routed on Metal3 under the Metal5 plates, which shield
 # them from the top plates.
 #
 # The dummies form one net of shorted devices that floats here. integ1 must
@@ -21,14 +21,21 @@ set caps {ci1 cin ct1 c21 cf1 ctest}
 
 # Quadrant rows, upper-left (p), columns c = -5..-1. A name ending in ^ is a
 # unit joined on both plates to its neighbour toward the band.
+#
+# The integrating capacitor's rows lie together next to the band, with the
+# test capacitor above them. A unit whose top plate is a virtual ground
+# couples some 0.06 fF along each edge into a neighbour's bottom plate, and
+# the input, termination and feedback branches' bottom plates move while
+# the integrator holds, so each such edge moves the held output. The
+# integrating and test capacitors' bottom plates are still then.
 set quadrant {
-    2 {ci1   ci1   ci1   ci1   ci1}
-    3 {cin   cin   cin   cin   cin}
-    4 {ci1   ci1   ci1   ci1   ci1}
-    5 {c21   c21   c21   c21   c21}
-    6 {ctest ctest ctest ctest ctest}
-    7 {ci1   ci1   ci1   ci1   ci1}
-    8 {ct1   ct1   ct1   ct1   ci1^}
+    2 {ci1    ci1   ci1   ci1   ci1}
+    3 {ci1    ci1   ci1   ci1   ci1}
+    4 {ci1    ci1   ci1   ci1   ci1}
+    5 {ctest  ctest ctest ctest ci1^}
+    6 {ctest^ cin   cin   cin   cin}
+    7 {c21    cin^  c21   c21   c21}
+    8 {ct1    ct1   ct1   ct1   c21^}
 }
 
 # Band k = -1..1, left half (p): each rectangle and its column; the odd unit,
@@ -40,7 +47,7 @@ set band_dummies {{-4 1} {-4 -1} {-5 1} {-5 0} {-5 -1}}
 # TopMetal2 track heights and Metal4 track pitch, in a row and in the band
 set row_top  {2.05 -2.05}
 set band_top {10.25 6.15 2.05 -2.05 -6.15 -10.25}
-set row_m4   1.5
+set row_m4   3.0
 set band_m4  3.0
 
 # ----------------------------------------------------------------------------
@@ -212,34 +219,80 @@ foreach d $dummies {
 # ----------------------------------------------------------------------------
 # Bus lines
 # ----------------------------------------------------------------------------
-# West: top plates on Metal5, virtual-ground lines outermost. East: bottom
-# plates on Metal3. Every line spans the array's height.
+# West: top plates on Metal5, the virtual-ground lines outermost. East:
+# bottom plates on Metal3. The shields span the array's height.
+#
+# The four virtual-ground lines lie in two pairs, xn and xp, each between
+# two shield lines on the dummy net, so that both halves have the same
+# neighbours: a difference of their capacitance to quiet nodes turns the
+# virtual grounds' common-mode move between the phases into a differential
+# charge. The shield between the pairs also keeps the capacitance across
+# the virtual grounds, which counts twice in the feedback factor, low. For
+# the same reason the two integrating capacitors' bottom-plate lines, the
+# outputs, lie at the two ends of the east bus.
 
 set y_top [expr {9 * $pitch + $half_unit}]
-set west_order {cin_p cin_n ct1_p ct1_n c21_p c21_n ctest_p ctest_n cf1_p cf1_n ci1_p ci1_n}
-set east_order $west_order
+set west_order {cin_p cin_n ct1_p ct1_n c21_p c21_n ctest_p ctest_n shield_in cf1_p ci1_p shield_mid cf1_n ci1_n shield_out}
+set east_order {ci1_p cin_p cin_n ct1_p ct1_n c21_p c21_n ctest_p ctest_n cf1_p cf1_n ci1_n}
 set x_ring [expr {6 * $pitch - 0.5 * $pitch + $half_unit}]
 foreach net $west_order {
     dict set west_x $net [expr {-$x_ring - 3.35 - 1.6 * [lsearch $west_order $net]}]
+}
+foreach net $east_order {
     dict set east_x $net [expr {$x_ring + 1.35 + 1.2 * [lsearch $east_order $net]}]
+}
+
+# shields: the array's height on Metal5, tied on TopMetal1 to the dummy
+# units at the ends of the west dummy column
+foreach net {shield_in shield_mid shield_out} {
+    set xs [dict get $west_x $net]
+    paint_box m5 [expr {$xs - 0.4}] -$y_top [expr {$xs + 0.4}] $y_top
+    foreach k {-9 9} {
+        via_tm1 $xs [expr {$pitch * $k}]
+    }
+}
+foreach k {-9 9} {
+    set y [expr {$pitch * $k}]
+    paint_box m6 [expr {[dict get $west_x shield_out] - 0.63}] [expr {$y - 1.0}] [column_x -6] [expr {$y + 1.0}]
 }
 
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
 
+# The virtual grounds' tracks all start at the westmost of their lines, so
+# that both halves' tracks are as long and cross the same lines.
 proc top_track {net y x_east} {
+    dict lappend ::reach_top $net $y
     set xl [expr {[dict get $::west_x $net] + 1.3}]
-    paint_box m7 [expr {$xl - 0.95}] [expr {$y - 1.0}] [expr {$x_east + 0.95}] [expr {$y + 1.0}]
+    set xw [expr {$xl - 0.95}]
+    if {$net in {ci1_p ci1_n cf1_p cf1_n}} {
+        set xw [expr {[dict get $::west_x ci1_n] + 0.35}]
+    }
+    paint_box m7 $xw [expr {$y - 1.0}] [expr {$x_east + 0.95}] [expr {$y + 1.0}]
     via_tm2 $xl $y
     paint_box m6 [expr {$xl - 1.93}] [expr {$y - 0.95}] [expr {$xl + 0.95}] [expr {$y + 0.95}]
     via_tm1 [expr {$xl - 1.3}] $y
 }
 
+# Bottom-plate tracks run on Metal3 under the array, so that a track that
+# passes under the other half's plates stays 1 um further from them, and
+# change to Metal4 just outside the dummy ring to cross the bus lines.
 proc bottom_track {net y x_west} {
+    dict lappend ::reach_bottom $net $y
     set xl [dict get $::east_x $net]
-    paint_box m4 [expr {$x_west - 0.3}] [expr {$y - 0.3}] [expr {$xl + 0.3}] [expr {$y + 0.3}]
+    set xj [expr {$::x_ring + 0.45}]
+    paint_box m3 [expr {$x_west - 0.3}] [expr {$y - 0.3}] [expr {$xj + 0.3}] [expr {$y + 0.3}]
+    via_m3 $xj $y
+    paint_box m4 [expr {$xj - 0.3}] [expr {$y - 0.3}] [expr {$xl + 0.3}] [expr {$y + 0.3}]
     via_m3 $xl $y
+}
+
+# a plate's drop from its Metal3 track: Via3, a Metal4 pad, Via4
+proc bottom_drop {x y} {
+    via_m3 $x $y
+    paint_at m4 $x $y 0.6 0.6
+    via_m4 $x $y
 }
 
 # routing rows: the band (k = 0) and every quadrant row; nets in the order
@@ -258,12 +311,21 @@ foreach k {-8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8} {
     }
     set nets [lmap n [lsort -real -index 1 $order] {lindex $n 0}]
     set heights [expr {$k == 0 ? $band_top : $row_top}]
+    if {$k < 0} { set heights [lreverse $heights] }
     if {[llength $nets] > [llength $heights]} { error "row $k needs [llength $nets] top tracks" }
     set spacing [expr {$k == 0 ? $band_m4 : $row_m4}]
 
+    # The rows below the band take their heights mirrored, so that the
+    # tracks that run side by side across a row gap pair the same nets of
+    # opposite halves above and below the band. The band's tracks all run
+    # to its east end, so that each crosses every other half's plates.
+    set x_band 0
+    foreach net $nets {
+        foreach p [dict get $routed $net] { set x_band [expr {max($x_band, [lindex $p 0])}] }
+    }
     foreach net $nets dy [lrange $heights 0 [expr {[llength $nets] - 1}]] {
         set xs [lsort -real [lmap p [dict get $routed $net] {lindex $p 0}]]
-        top_track $net [expr {$y0 + $dy}] [lindex $xs end]
+        top_track $net [expr {$y0 + $dy}] [expr {$k == 0 ? $x_band : [lindex $xs end]}]
         foreach x $xs { via_tm2 $x [expr {$y0 + $dy}] }
     }
     set i 0
@@ -274,7 +336,7 @@ foreach k {-8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8} {
         bottom_track $net $y [expr {$x_first - $hw_first + 0.3}]
         foreach p $pieces {
             lassign $p x hw
-            via_m4 [expr {$x - $hw + 0.3}] $y
+            bottom_drop [expr {$x - $hw + 0.3}] $y
         }
         incr i
     }
@@ -284,6 +346,8 @@ foreach k {-8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8} {
 # Ports
 # ----------------------------------------------------------------------------
 # Numbered in the order of the subcircuit line: ci1_pt ci1_pb ci1_nt ...
+# Each bus line runs from its lowest track up to the top edge, since every
+# micron of a virtual-ground or output line slows integrator 1.
 
 set index 1
 foreach cap $caps {
@@ -291,8 +355,10 @@ foreach cap $caps {
         set net ${cap}_$half
         set xw [dict get $west_x $net]
         set xe [dict get $east_x $net]
-        paint_box m5 [expr {$xw - 0.4}] -$y_top [expr {$xw + 0.4}] $y_top
-        paint_box m3 [expr {$xe - 0.3}] -$y_top [expr {$xe + 0.3}] $y_top
+        set yw [expr {[tcl::mathfunc::min {*}[dict get $reach_top $net]] - 1.0}]
+        set ye [expr {[tcl::mathfunc::min {*}[dict get $reach_bottom $net]] - 0.5}]
+        paint_box m5 [expr {$xw - 0.4}] $yw [expr {$xw + 0.4}] $y_top
+        paint_box m3 [expr {$xe - 0.3}] $ye [expr {$xe + 0.3}] $y_top
         paint_box m5 [expr {$xw - 0.4}] [expr {$y_top - 1.0}] [expr {$xw + 0.4}] $y_top
         label ${cap}_${half}t c m5
         port make $index

@@ -5,8 +5,9 @@
 # top plates to the west and bottom plates to the east. Above it, from the
 # bottom up:
 #
-#     channel 1     Metal3 tracks, one a net: virtual grounds, top and bottom
-#                   plates, inputs, vcm, and the clocks of the lower gates
+#     channel 1     Metal3 tracks, one a net and two for vcmi: virtual
+#                   grounds, top and bottom plates, inputs, vcm, and the
+#                   clocks of the lower gates
 #     switch row    west: reset short of the virtual grounds and the sixteen
 #                   top-plate switches; east: bottom-plate and reference
 #                   switches, the output reset short in the middle
@@ -42,10 +43,12 @@ set y0_ota  168.5                        ;# amplifier's centre line
 set x_west  -78.0                        ;# reset short of the virtual grounds
 set x_east  -32.0                        ;# first switch of the east row
 
-# channel 1: west nets and east nets share levels, their spans never meet
+# channel 1: west nets and east nets share levels, their spans never meet;
+# level 3 is a second vcmi track, so that xn and xp each run between vcmi
+# and the other virtual ground
 set c1 {
-    xn 0  xp 1  vcmi 2  tin_p 3  tin_n 4  tt1_p 5  tt1_n 6  t21_p 7  t21_n 8
-    tst_p 9  tst_n 10
+    vcmi 0  xn 1  xp 2  tin_p 4  tin_n 5  tt1_p 6  tt1_n 7  t21_p 8  t21_n 9
+    tst_p 10  tst_n 11
     bin_p 0  bin_n 1  bt1_p 2  bt1_n 3  b21_p 4  b21_n 5  bst_p 6  bst_n 7
     inp 8  inn 9  outn 10  outp 11  v2p 12  v2n 13  trefn 14  trefp 15  vcm 16
     vrefp 17  vrefn 18  v3p 19  v3n 20
@@ -256,6 +259,30 @@ foreach {net pin dx} {xp inp 1.5 xn inn 2.5} {
     via $xv $ty 3 4
     reach 1 $net $xv
     set pad($net) [list [expr {$xv - 0.2}] [expr {$yp - 0.2}] [expr {$xv + 0.2}] [expr {$yp + 0.2}]]
+}
+
+# Both virtual-ground tracks span the same length between the two vcmi
+# tracks, joined at the west end, and their Metal4 risers run between two
+# vcmi shields, so that xn and xp see equal capacitance to every quiet net.
+# A difference turns the common-mode step of the virtual grounds between
+# the phases into a differential charge on the integrating capacitors.
+set vg_xs [lsort -real [concat [dict get $span "1 xn"] [dict get $span "1 xp"]]]
+set vg_west [lindex $vg_xs 0]
+set vg_east [lindex $vg_xs end]
+foreach net {xn xp} { reach 1 $net $vg_west; reach 1 $net $vg_east }
+set x_join [expr {$vg_west - 1.0}]
+reach 1 vcmi $x_join
+reach 1 vcmi $vg_east
+set y_shield [expr {$y_c1 + 3 * $pitch}]
+set x_shield_east [expr {$x0_ota - 0.5}]
+hwire m3 $y_shield [expr {$x_join - 0.2}] [expr {$x_shield_east + 0.2}] 0.4
+vwire m2 $x_join [track_y 1 vcmi] $y_shield 0.2
+via $x_join [track_y 1 vcmi] 2 3
+via $x_join $y_shield 2 3
+set y_shield_top [expr {min([lindex $pad(xp) 1], [lindex $pad(xn) 1]) - 1.0}]
+foreach xs [list $x_shield_east [expr {$x0_ota - 3.5}]] {
+    vwire m4 $xs $y_shield $y_shield_top 0.3
+    via $xs $y_shield 3 4
 }
 
 # CMFB east of the outputs, its cmc line level with the amplifier's cmc

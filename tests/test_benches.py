@@ -198,6 +198,10 @@ def test_branch_error_known_residual():
 
 def test_integrator_error_known_residual():
     time, phase1, phase2 = _phases(8e-6)
+    position = time % PERIOD
+    # early phases fall 4 ns ahead, and each opening kicks the output by 1 mV
+    early1 = np.where((position > 5e-9) & (position < 116e-9), 1.2, 0.0)
+    early2 = np.where((position > 130e-9) & (position < 241e-9), 1.2, 0.0)
     out = np.zeros_like(time)
     level = 0.0
     for start in np.arange(6.75e-6, 8e-6, PERIOD):
@@ -207,7 +211,9 @@ def test_integrator_error_known_residual():
         # the integrator lands on level + 0.1 and creeps 20 uV more in its hold phase
         out[hold] = level + 0.1 + 20e-6 * np.clip((time[hold] - start - 120e-9) / 100e-9, 0, 1)
         level = level + 0.1 + 20e-6
-    error = settle_post.integrator_error_pct(time, phase1, phase2, out)
+    kick = ((position >= 116e-9) & (position < 120e-9)) | ((position >= 241e-9) & (position < 245e-9))
+    out = out + np.where(kick, 1e-3, 0.0)
+    error = settle_post.integrator_error_pct(time, phase1, early1, early2, out)
     assert error == pytest.approx(0.02, rel=0.05)
 
 
