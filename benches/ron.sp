@@ -71,6 +71,11 @@ xbtg    sig     bottom phi    phib   vdd    0      sw_tg
 xcs     bottom  top    cap_cmim w=25.82u l=25.82u
 * bottom-plate parasitic, about 10 % of the plate
 cbottom bottom  0      100f
+
+* The bottom plate floats while its switch is off, so 1 Tohm holds it at
+* its starting level for the operating points.
+vbottom bot_dc  0      {vcm - swing}
+rbottom bottom  bot_dc 1e12
 xbn     top     cmi    phi    0      sw_n
 
 .ic v(bottom)={vcm - swing}

@@ -259,7 +259,7 @@ following table gives every judged figure at the five crossings.
    * - settle.int_error_max_pct (%)
      - max 0.05
      - 0.005682 met
-     - 0.0522 missed
+     - 0.0522 missed (read in the kick, section 3)
      - 0.002865 met
      - 0.005064 met
      - 0.0006117 met

@@ -266,7 +266,10 @@ the corner named.
    Fix: the bench reads vcmi from bias_casc at each corner and judges sw_n
    from 50 mV below to 100 mV above it; an ideal switch starts the top
    plate on the same level. The highest reading over the corners and
-   crossings is 4627 ohm at ff, 1.08 V, 85 C.
+   crossings is 4627 ohm at ff, 1.08 V, 85 C. Its operating point at
+   ss_cold then took the transient fallback, because the sampled bottom
+   plate floats while its switch is off; 1 Tohm to its starting level
+   gives it a DC path.
 
 2.14 Settling read inside the early phase's kick
    Cause: the settle bench read each output 3 ns before its phase fell,

@@ -107,8 +107,9 @@ built yet, the item stands in ``signoff/pending``.
      - Switch sizes from an on-resistance sweep at ss_cold, at most 5 kohm
        over vcm plus and minus 0.18 V.
      - ron bench, rows ``switch_ron_tg`` and ``switch_ron_n`` (every
-       corner); settle bench, row ``switch_settling``, with the step ending
-       at vcm.
+       corner, sw_n judged around the vcmi that bias_casc gives, design
+       note 2.13); settle bench, row ``switch_settling``, with the step
+       ending at vcm.
    * - 10
      - A slow start-up eats the settling windows of the benches.
      - medium

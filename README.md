@@ -56,7 +56,7 @@ The ports of the IP are given in the following table.
 The rows of the specification and of this project are given in the
 following table with their worst corner. Unless the table says otherwise,
 every figure comes from one whole run of `.ci/run` in a clean clone of
-commit cefed11 on 2026-12-23 (`signoff run signoff/ladder.toml` and
+commit 79befe2 on 2026-12-24 (`signoff run signoff/ladder.toml` and
 `signoff run signoff/integ1.toml`, corners tt, ss_cold and ff_hot). In that
 run integrator 1 is its extracted layout, and ota_fc, cmfb_sc, sw_tg and
 sw_n are extracted in integrators 2 and 3 as well, capacitance only, with
@@ -68,28 +68,28 @@ response of the ratio table has 0.100 dB of ripple to 200 kHz, -6.041 dB at
 
 | row | figure | limit | worst (corner) | over the corners |
 |---|---|---|---|---|
-| function_typical | gain at 100 kHz less ideal LDI gain | -0.15 to 0.15 dB | +0.044 dB (tt) | tt only |
-| passband_gain_100k | the same, every corner | -0.15 to 0.15 dB | +0.063 dB (ff_hot) | +0.007 to +0.063 dB |
-| stopband_atten_600k | gain at 100 kHz less gain at 600 kHz | at least 32 dB | 34.38 dB (tt) | tt only |
-| thd_50k | THD, 0.6 Vppd at 50 kHz | at most -55 dBc | -77.3 dBc (ss_cold) | -83.7 to -77.3 dBc |
+| function_typical | gain at 100 kHz less ideal LDI gain | -0.15 to 0.15 dB | +0.055 dB (tt) | tt only |
+| passband_gain_100k | the same, every corner | -0.15 to 0.15 dB | +0.075 dB (ff_hot) | +0.013 to +0.075 dB |
+| stopband_atten_600k | gain at 100 kHz less gain at 600 kHz | at least 32 dB | 34.35 dB (tt) | tt only |
+| thd_50k | THD, 0.6 Vppd at 50 kHz | at most -55 dBc | -77.4 dBc (ss_cold) | -81.6 to -77.4 dBc |
 | supply_power | mean supply power, two tones | at most 1.2 mW | 0.769 mW (tt) | tt only |
 | switch_settling | worst sampling branch, full swing | at most 0.1 % | 0.0024 % (ss_cold) | 0.0001 to 0.0024 % |
-| ota_pm_phase1 | differential phase margin, phase 1 | at least 55 deg | 76.3 deg (ss_cold) | 76.3 to 78.7 deg |
-| ota_pm_phase2 | differential phase margin, phase 2 | at least 55 deg | 75.0 deg (ss_cold) | 75.0 to 81.4 deg |
-| cmfb_pm | common-mode phase margin | at least 55 deg | 94.1 deg (ss_cold) | 94.1 to 97.3 deg |
+| ota_pm_phase1 | differential phase margin, phase 1 | at least 55 deg | 76.3 deg (ss_cold) | 76.3 to 78.6 deg |
+| ota_pm_phase2 | differential phase margin, phase 2 | at least 55 deg | 74.9 deg (ss_cold) | 74.9 to 81.6 deg |
+| cmfb_pm | common-mode phase margin | at least 55 deg | 94.1 deg (ss_cold) | 94.1 to 97.2 deg |
 | startup_time | bias, and output common mode within 20 mV of vcm | at most 5 us | 1.62 us (ss_cold) | 1.62 us |
-| output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -5.1 to +6.7 mV (tt) | tt only |
-| held_level_int1 | held level error over its allowance | at most 1 | 0.036 (ss_cold) | 0.006 to 0.036 |
-| held_level_int2 | held level error over its allowance | at most 1 | 0.035 (ss_cold) | 0.007 to 0.035 |
-| held_level_int3 | held level error over its allowance | at most 1 | 0.062 (ss_cold) | 0.032 to 0.062 |
-| ota_gain_range | OTA gain at the output range ends | at least 60 dB | 67.1 dB (ss_cold), rerun below | 67.1 to 69.1 dB |
-| ota_sat_margin | least Vds less Vdsat of the output stack at the range ends | at least 50 mV | 52.9 mV (ff_hot), rerun below | 52.9 to 55.5 mV |
-| ota_op_fallbacks, ota_op_settled | operating points by fallback; move in 20 us of transient | 0; at most 1 mV | 0; 0.0006 mV (ff_hot), rerun below | every corner |
+| output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -6.4 to +7.2 mV (tt) | tt only |
+| held_level_int1 | held level error over its allowance | at most 1 | 0.048 (ss_cold) | 0.026 to 0.048 |
+| held_level_int2 | held level error over its allowance | at most 1 | 0.044 (ss_cold) | 0.024 to 0.044 |
+| held_level_int3 | held level error over its allowance | at most 1 | 0.073 (ss_cold) | 0.049 to 0.073 |
+| ota_gain_range | OTA gain at the output range ends | at least 60 dB | 67.2 dB (ss_cold) | 67.2 to 69.2 dB |
+| ota_sat_margin | least Vds less Vdsat of the output stack at the range ends | at least 50 mV | 52.9 mV (ff_hot) | 52.9 to 55.5 mV |
+| ota_op_fallbacks, ota_op_settled | operating points by fallback; move in 20 us of transient | 0; at most 1 mV | 0; 0.00003 mV (ss_cold) | every corner |
 | tail_headroom | input tail source to drain | at least 0.15 V | 0.231 V (ss_cold) | 0.231 to 0.264 V |
-| loop_crossover | integrator loop crossover, integrating phase | at least 13 MHz | 20.7 MHz (ff_hot) | 20.7 to 26.0 MHz |
-| integrator_settling | integrator output move in its hold phase over its step | at most 0.05 % | 0.111 % (ff_hot), missed | 0.079 to 0.111 % |
+| loop_crossover | integrator loop crossover, integrating phase | at least 13 MHz | 22.5 MHz (tt) | 22.5 to 28.8 MHz |
+| integrator_settling | integrator output move in its hold phase over its step | at most 0.05 % | 0.0079 % (ss_cold) | 0.0028 to 0.0079 % |
 | switch_ron_tg | transmission gate, vcm plus and minus 0.18 V | at most 5 kohm | 4.04 kohm (ss_cold) | 0.89 to 4.04 kohm |
-| switch_ron_n | top-plate switch near vcmi | at most 5 kohm | 4.37 kohm (ff_hot) | 2.31 to 4.37 kohm |
+| switch_ron_n | top-plate switch, 50 mV below to 100 mV above vcmi | at most 5 kohm | 4.37 kohm (ff_hot) | 3.10 to 4.37 kohm |
 | clock_nonoverlap | gap between the phases | at least 3 ns | 5.37 ns (ff_hot) | 5.37 to 6.47 ns |
 | clock_early_lead_min, _max | early phase lead | 1.5 to 4 ns | 2.26 ns (ff_hot), 2.63 ns (ss_cold) | 2.26 to 2.63 ns |
 | clock_edges | 10 to 90 % edge, 0.6 pF | at most 1 ns | 0.54 ns (ss_cold) | 0.31 to 0.54 ns |
@@ -99,29 +99,21 @@ response of the ratio table has 0.100 dB of ripple to 200 kHz, -6.041 dB at
 | test_transfers_min, _max | phase-1 pulses with step_en high | exactly 64 | 64 | every corner |
 | test_phases_held | phase pulses after the stop | 0 | 0 | every corner |
 | test_vg_error | virtual-ground error at the hold over its bound | at most 1 | 0.132 (ss_cold) | 0.116 to 0.132 |
-| integ1_charge_transfer | worst branch charge per clock against the table, extracted integ1_top alone | at most 0.5 % | 0.118 % (ss_cold) | 0.087 to 0.118 % |
+| integ1_charge_transfer | worst branch charge per clock against the table, extracted integ1_top alone | at most 0.5 % | 0.055 % (ss_cold) | 0.033 to 0.055 % |
 | capbank1_ratio_geometry | drawn ratio against the table, extracted capbank1 | at most 0.1 % | 0.0002 % | geometry |
 | capbank1_feedthrough_geometry | drawn feedthrough ratio, extracted capbank1 | at most 0.5 % | 0.0015 % | geometry |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | | | not built yet (pending) | |
 
-In that run the amplifier bench could not read the operating point of the
-extracted ota_fc, whose fingers were merged under new names. The merged
-devices now take their schematic names, and the bench was run again on the
-extracted ota_fc with `signoff sim signoff/ladder.toml ota_loop --corner C`
-on 2026-12-23. Its figures are given in the following table.
-
-| corner | gain at range ends (dB) | saturation margin (mV) | fallbacks | move from op (mV) |
-|---|---|---|---|---|
-| tt | 68.4 | 55.5 | 0 | 0.0001 |
-| ss_cold | 67.1 | 53.2 | 0 | 0.00004 |
-| ff_hot | 69.1 | 52.9 | 0 | 0.0006 |
-
-integrator_settling is missed on the extracted integrator 1 and stands in
-`signoff/pending`. Its output steps by 0.21 mV between the phases even
-before the input step, and the step goes away when the wiring capacitance
-of the two virtual grounds is left out, so the cause is their unequal
-parasitics (design note 3.12). The start-up bench reads each output's
-common mode against vcm where the next stage samples it.
+The settle bench reads each output 3 ns before its early phase falls, ahead
+of the top-plate switches' kick (design note 2.14). Integrator 1's
+capacitor array was routed again so that the two virtual grounds see the
+same capacitance and the outputs less (design notes 3.12 and 3.13), which
+took integrator_settling from 0.111 % to 0.0079 % on the extracted cell.
+The ron bench judges sw_n around the vcmi that bias_casc gives at each
+corner (design note 2.13). After the run above, that bench's sampled bottom
+plate got a DC path, because its operating point at ss_cold had taken the
+transient fallback; `signoff sim signoff/ladder.toml ron --corner C` then
+converged directly at the three corners with the same figures.
 
 Integrator 1 is drawn in Magic by `layout/integ1.tcl` and
 `layout/integ1_top.tcl` (picture below, from `make layout-png`). The
@@ -139,17 +131,15 @@ the following table.
 | sw_tg | 49.1 |
 | cmfb_sc | 1,045 |
 | ota_fc | 5,593 |
-| capbank1 (common centroid, one ring of dummies) | 29,483 |
-| integ1, integ1_top | 56,576 |
+| capbank1 (common centroid, one ring of dummies) | 30,392 |
+| integ1, integ1_top | 57,350 |
 
 ![integrator 1 as drawn](doc/img/integ1_top.png)
 
-The whole `.ci/run` took 39.1 minutes on 8 cores. `signoff/ladder.toml`
-used 234 CPU-minutes, and `signoff/integ1.toml`, run beside it, 36.2 minutes
-of wall time and 48 CPU-minutes. The slowest single run of either used
-14.3 minutes of CPU. The whole-filter runs went at 15 to 17 s
-of CPU per simulated microsecond; before the fingers were merged, a
-start-up run took 2.4 times as long as on the schematic.
+The whole `.ci/run` took 39.8 minutes on 8 cores. `signoff/ladder.toml`
+used 245 CPU-minutes in 39.2 minutes, and `signoff/integ1.toml`, run beside
+it, 37.7 minutes of wall time and 53 CPU-minutes. The slowest single run
+of either used 15.6 minutes of CPU (thd at ss_cold).
 
 Every row, cell and fault of the specification that is not built yet, and
 every budget still missed, is listed in `signoff/pending`, which CI prints.
@@ -159,7 +149,10 @@ integrator 1 wired to the wrong halves of V3 (integ1_charge_transfer,
 200 % at every corner).
 
 The crossings of the supply, temperature and process ranges are given in
-`doc/crossings.rst` and the two-pass test mode in `doc/twopass.rst`.
+`doc/crossings.rst` and the two-pass test mode in `doc/twopass.rst`. Every
+row is met at every crossing except ota_sat_margin, the plan's cascode
+saturation budget, at 1.08 V and 85 C (13.1 mV slow, 12.3 mV fast), which
+stands in `signoff/pending` after three recorded attempts.
 
 ## 3 Test mode
 
