@@ -68,6 +68,27 @@ def name(lab, x, y):
     s.label(lab, x + 20, y, sym='lab_wire')
 
 
+def stack(x, upper, middle, lower, tap, y_low, pins=('S', 'D', 'S', 'D', 'D', 'S')):
+    """Three devices in series from vdd to vss, the upper joint named tap."""
+    upper_top, upper_bottom, middle_top, middle_bottom, lower_top, lower_bottom = pins
+    top(x, upper[upper_top])
+    s.wire(upper[upper_bottom], (x + 20, -150), middle[middle_top])
+    name(tap, x, -150)
+    s.wire(middle[middle_bottom], (x + 20, y_low), lower[lower_top])
+    s.wire((x + 20, y_low), (x + 80, y_low))
+    bottom(x, lower[lower_bottom])
+
+
+def diode_branch(x, upper, cascode, diode_device, tap, node):
+    """A cascoded unit source into a diode-connected device named node."""
+    top(x, upper['S'])
+    s.wire(upper['D'], (x + 20, -150), cascode['S'])
+    name(tap, x, -150)
+    s.wire(cascode['D'], (x + 20, 0), diode_device['D'])
+    diode(diode_device, 0)
+    name(node, x, 0)
+
+
 N = 'model=sg13_lv_nmos spiceprefix=X'
 P = 'model=sg13_lv_pmos spiceprefix=X'
 RP = 'model=rppd body=vss spiceprefix=X b=0 m=1'
@@ -84,12 +105,7 @@ x = 260
 mpa = mos(PMOS, 'name=MPA l=1u w=6u ng=1 m=1 ' + P, x, R0, 'vbp', 'vdd', 'unit of the tail and\ntop sources, 6/1')
 mpca = mos(PMOS, 'name=MPCA l=0.5u w=4.5u ng=1 m=1 ' + P, x, R1, 'vbpc', 'vdd', 'cascode replica 4.5/0.5:\ndrain above at vdd - 0.19 V')
 mna = mos(NMOS, 'name=MNA l=2u w=3u ng=1 m=1 ' + N, x, R3, 'iref', 'vss', '1 unit: 2.5 uA\nsets vbp')
-top(x, mpa['S'])
-s.wire(mpa['D'], (x + 20, -150), mpca['S'])
-name('pa', x, -150)
-s.wire(mpca['D'], (x + 20, 60), mna['D'])
-s.wire((x + 20, 60), (x + 80, 60))
-bottom(x, mna['S'])
+stack(x, mpa, mpca, mna, 'pa', 60)
 
 # branch B: vbpc
 x = 520
@@ -110,12 +126,7 @@ mpc = mos(PMOS, 'name=MPC l=1u w=6u ng=1 m=1 ' + P, x, R0, 'vbp', 'vdd', '1 unit
 mpcc = mos(PMOS, 'name=MPCC l=0.5u w=4.5u ng=1 m=1 ' + P, x, R1, 'vbpc', 'vdd', 'cascode, 4.5/0.5')
 mdc = mos(NMOS, 'name=MDC l=1u w=3u ng=1 m=1 ' + N, x, R2, body='vss', note='NMOS cascode replica 3/1')
 rc = res('name=RC w=0.5u l=124u ' + RP, x, R3, 'rppd 0.5/124: source\nnear the fold level')
-top(x, mpc['S'])
-s.wire(mpc['D'], (x + 20, -150), mpcc['S'])
-name('pc', x, -150)
-s.wire(mpcc['D'], (x + 20, 0), mdc['D'])
-diode(mdc, 0)
-name('gcas', x, 0)
+diode_branch(x, mpc, mpcc, mdc, 'pc', 'gcas')
 s.wire(mdc['S'], (x + 20, 150), rc['P'])
 name('cs', x, 150)
 bottom(x, rc['M'])
@@ -155,12 +166,7 @@ x = 1560
 mpf = mos(PMOS, 'name=MPF l=1u w=6u ng=1 m=1 ' + P, x, R0, 'vbp', 'vdd', '1 unit')
 mpcf = mos(PMOS, 'name=MPCF l=0.5u w=4.5u ng=1 m=1 ' + P, x, R1, 'vbpc', 'vdd', 'cascode, 4.5/0.5')
 mls = mos(NMOS, 'name=MLS l=2u w=3u ng=1 m=1 ' + N, x, R2, body='vss', note='level shift, 1 unit at\nthe follower density')
-top(x, mpf['S'])
-s.wire(mpf['D'], (x + 20, -150), mpcf['S'])
-name('pf', x, -150)
-s.wire(mpcf['D'], (x + 20, 0), mls['D'])
-diode(mls, 0)
-name('vgf', x, 0)
+diode_branch(x, mpf, mpcf, mls, 'pf', 'vgf')
 s.wire(mls['S'], (1320, 105))
 
 # follower and its sink
@@ -188,12 +194,7 @@ x = 2600
 rt = res('name=RT w=0.5u l=366u ' + RP, x, R0, 'rppd 0.5/366:\nvt at 0.824 vdd')
 rm = res('name=RM w=0.5u l=1328u ' + RP, x, 0, 'rppd 0.5/1328')
 rn = res('name=RN w=0.5u l=389u ' + RP, x, R3, 'rppd 0.5/389:\nvbnc at 0.187 vdd')
-top(x, rt['P'])
-s.wire(rt['M'], (x + 20, -150), rm['P'])
-name('vt', x, -150)
-s.wire(rm['M'], (x + 20, 150), rn['P'])
-s.wire((x + 20, 150), (x + 80, 150))
-bottom(x, rn['M'])
+stack(x, rt, rm, rn, 'vt', 150, pins=('P', 'M', 'P', 'M', 'P', 'M'))
 s.text('The output range moves with vdd/2, so the sink and top-source\n'
        'drops are fixed fractions of vdd rather than I x R, which\n'
        'also cancels the rppd corner. vt drives only a gate, and the\n'
