@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist logic layout reduced layout-png test filter signoff twopass crossings clean
+.PHONY: all netlist logic layout reduced layout-png datasheet model test filter signoff twopass crossings clean
 
 all: build/.setup netlist logic layout reduced
 
@@ -56,6 +56,25 @@ doc/img/integ1_top.png: build/layout/integ1_top.gds layout/plot.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/plot.py integ1_top $< $@
 
+# ----------------------------------------------------------------------------
+# Error and noise model
+# ----------------------------------------------------------------------------
+# Prints the model's figures and its table of error terms at tt
+
+model: all
+	signoff sim signoff/ladder.toml model --corner tt --out build/model
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# The PNGs are committed; they are remade from the spec folder of one named run
+
+DATASHEET_SPEC ?= build/signoff/ladder/spec
+DATASHEET_RUN  ?=
+
+datasheet: build/.setup
+	$(PYTHON) doc/plots.py $(DATASHEET_SPEC) $(if $(DATASHEET_RUN),--run "$(DATASHEET_RUN)")
+
 # Extracted netlists for the whole-filter runs: signoff's extraction of each
 # drawn cell, matched against its schematic, with its fingers merged
 EXTRACTED := integ1_top integ1 ota_fc cmfb_sc sw_tg sw_n capbank1
@@ -84,7 +103,15 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
 # Sequencer
 # ----------------------------------------------------------------------------
 
-logic: build/logic/seq.vvp
+logic: build/logic/seq.vvp build/logic/seq_tb.vvp build/logic/seq_reset_tb.vvp
+
+build/logic/seq_tb.vvp: rtl/seq.sv verif/seq_model.sv verif/seq_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/logic/seq_reset_tb.vvp: rtl/seq.sv verif/seq_reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 build/logic/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)

@@ -29,20 +29,12 @@ def ratio_table() -> ldi.RatioTable:
 
 def instance_nets(deck: Path, parent: str = "integ1", cell: str = "capbank1") -> dict[str, str]:
     """capbank1's ports as the nets of its instance in the parent's deck."""
-    inside = False
-    for _, line in netlist.logical_lines(deck):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = fields[1] == parent
-        elif keyword == ".ends":
-            inside = False
-        elif inside and fields[-1] == cell:
-            nets = fields[1:-1]
-            if len(nets) != len(PORTS):
-                raise GeometryError(f"{deck}: {cell} instance has {len(nets)} nets, not {len(PORTS)}")
-            return dict(zip(PORTS, nets))
-    raise GeometryError(f"{deck}: no {cell} instance in {parent}")
+    nets = netlist.instance_nodes(deck, parent, cell)
+    if nets is None:
+        raise GeometryError(f"{deck}: no {cell} instance in {parent}")
+    if len(nets) != len(PORTS):
+        raise GeometryError(f"{deck}: {cell} instance has {len(nets)} nets, not {len(PORTS)}")
+    return dict(zip(PORTS, nets))
 
 
 def port_nets(path: Path) -> tuple[str, dict[str, str]]:

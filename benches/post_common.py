@@ -100,3 +100,15 @@ def main(body) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def command_bench(decks, figures) -> int | str:
+    """Entry point of a command bench: --decks-only writes its decks and runs nothing."""
+    if sys.argv[1:] == ["--decks-only"]:
+        def write_only(folder):
+            decks(folder)
+            return {}
+        return main(write_only)
+    if sys.argv[1:]:
+        return f"usage: {sys.argv[0]} [--decks-only]"
+    return main(figures)

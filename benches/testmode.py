@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 import testmode_post
-from post_common import ROOT, command_levels, main
-from model import ldi, measure
+from post_common import ROOT, command_bench, command_levels, main
+from model import capacitors, errors, measure
 
 SEQUENCER = ROOT / "build" / "logic" / "seq.vvp"
 STOP_US   = 22.5
@@ -109,23 +109,26 @@ def decks(folder: Path) -> list[Path]:
             for index, select in SELECT.items()]
 
 
+def model_parameters() -> errors.Parameters:
+    """The error model of the capacitors that this run simulates.
+
+    Ratios and vref set the held levels to well within 3 %, so the OTA terms
+    stay ideal and no block run is needed here.
+    """
+    try:
+        return errors.Parameters(capacitors.ratio_table(capacitors.read_halves(signoff_file("SIGNOFF_NETLIST"))))
+    except ValueError as error:
+        raise measure.MeasureError(f"error model: {error}") from None
+
+
 def figures(folder: Path) -> dict:
     folders = decks(folder)
+    params = model_parameters()
     simulate(folders)
-    table = ldi.design()
-    runs = [testmode_post.run_figures(run, index, table) for index, run in zip(SELECT, folders)]
+    runs = [testmode_post.run_figures(run, index, params) for index, run in zip(SELECT, folders)]
     return testmode_post.bench_figures(runs, STOP_US)
-
-
-def decks_only(folder: Path) -> dict:
-    decks(folder)
-    return {}
 
 
 # --decks-only writes the decks and runs nothing, for the test of command decks
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--decks-only"]:
-        sys.exit(main(decks_only))
-    if sys.argv[1:]:
-        sys.exit(f"usage: {sys.argv[0]} [--decks-only]")
-    sys.exit(main(figures))
+    sys.exit(command_bench(decks, figures))

@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from post_common import cpu_seconds
-from model import ldi, measure
+from model import errors, measure
 
 READ_DELAY = 2e-6
 ALLOWANCE  = 0.03
@@ -153,23 +153,26 @@ def vg_bounds(table, predicted):
 # Figures of the bench
 # ----------------------------------------------------------------------------
 
-def run_figures(folder, selected, table):
-    """What one run, with integrator selected routed to the pins, gives."""
+def run_figures(folder, selected, params):
+    """What one run, with integrator selected routed to the pins, gives.
+
+    params is the error model of this run's own netlist.
+    """
     time, waves = read_run(folder)
     level = logic_level(waves)
     (start, end), = cycles(time, waves["test"], level, 1)
     cycle = judge_cycle(time, waves, start, end, level)
-    predicted = ldi.held_levels(table, cycle["vref"], TRANSFERS)
-    errors = vg_errors(time, waves, cycle["stop"], level)
-    bounds = vg_bounds(table, predicted)
+    predicted = errors.held_levels(params, cycle["vref"], TRANSFERS)
+    vg_error = vg_errors(time, waves, cycle["stop"], level)
+    bounds = vg_bounds(params.table, predicted)
     return {
         "selected": selected,
         "held": cycle["held"],
-        "predicted": predicted[selected - 1],
+        "predicted": float(predicted[selected - 1]),
         "transfers": cycle["transfers"],
         "pulses_after_stop": cycle["pulses_after_stop"],
-        "vg_error": errors,
-        "vg_ratio": {index: abs(errors[index]) / bounds[index] for index in errors},
+        "vg_error": vg_error,
+        "vg_ratio": {index: abs(vg_error[index]) / bounds[index] for index in vg_error},
         "cpu_s": cpu_seconds(folder),
     }
 

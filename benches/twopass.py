@@ -12,7 +12,7 @@ from pathlib import Path
 
 import testmode
 import testmode_post
-from post_common import cpu_seconds, main
+from post_common import command_bench, cpu_seconds, main
 from model import ldi, measure
 
 PASSES = {"plus": False, "minus": True}
@@ -80,15 +80,6 @@ def figures(folder: Path) -> dict:
     return {"seed": int(seed)} | result
 
 
-def decks_only(folder: Path) -> dict:
-    decks(folder)
-    return {}
-
-
 # --decks-only writes the decks and runs nothing, for the test of command decks
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--decks-only"]:
-        sys.exit(main(decks_only))
-    if sys.argv[1:]:
-        sys.exit(f"usage: {sys.argv[0]} [--decks-only]")
-    sys.exit(main(figures))
+    sys.exit(command_bench(decks, figures))

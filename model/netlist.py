@@ -52,6 +52,28 @@ def logical_lines(path: Path) -> list[tuple[int, str]]:
     return joined
 
 
+def lines_in(path: Path, subckt: str):
+    """Each line inside one subcircuit, as its first line number and its fields."""
+    inside = False
+    for number, line in logical_lines(path):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = fields[1] == subckt
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            yield number, fields
+
+
+def instance_nodes(path: Path, parent: str, cell: str) -> list[str] | None:
+    """The nodes of the first instance of cell inside parent, or None."""
+    for _, fields in lines_in(path, parent):
+        if fields[-1] == cell:
+            return fields[1:-1]
+    return None
+
+
 def _device(path: Path, number: int, line: str) -> Cmim:
     fields = line.split()
     if len(fields) < 6 or fields[3].lower() != "cap_cmim" or fields[0][0] not in "xX":

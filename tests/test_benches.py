@@ -17,7 +17,7 @@ import settle_post      # noqa: E402
 import startup_post     # noqa: E402
 import testmode_post    # noqa: E402
 import thd_post         # noqa: E402
-from model import ldi, measure  # noqa: E402
+from model import errors, ldi, measure  # noqa: E402
 
 PERIOD = 250e-9
 
@@ -365,15 +365,20 @@ def test_run_figures_from_waveform_file(tmp_path):
     waves["test"] = np.where((time > 0.1e-6) & (time < 21.9e-6), 1.2, 0.0)
     _write(tmp_path / testmode_post.WAVEFORMS, time, *waves.values())
     (tmp_path / "run.log").write_text("cpu_s = 30\n")
-    run = testmode_post.run_figures(tmp_path, 2, ldi.design())
+    run = testmode_post.run_figures(tmp_path, 2, errors.ideal(ldi.design()))
     assert run["held"] == pytest.approx(0.2)
     assert run["predicted"] == pytest.approx(ldi.held_levels(ldi.design(), 0.4)[1])
     assert run["transfers"] == 64 and run["cpu_s"] == 30
 
+    # the prediction follows the run's own capacitors
+    larger = ldi.RatioTable(**(ldi.design().capacitors() | {"ctest": 1.02 * ldi.design().ctest}))
+    moved = testmode_post.run_figures(tmp_path, 2, errors.ideal(larger))
+    assert moved["predicted"] == pytest.approx(1.02 * run["predicted"], rel=1e-9)
+
 
 def test_run_figures_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
-        testmode_post.run_figures(tmp_path, 1, ldi.design())
+        testmode_post.run_figures(tmp_path, 1, errors.ideal(ldi.design()))
 
 
 # ----------------------------------------------------------------------------

@@ -17,8 +17,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DRAWN = ("integ1", "integ1_top")
 
-# benches that read the netlist's geometry and run no simulator
-NO_DECKS = ("capgeom",)
+# benches that run no SPICE deck: capgeom reads the netlist's geometry, the
+# logic benches run Icarus and the flow runs OpenROAD
+NO_DECKS = ("capgeom", "logic_bench", "logic_reset", "flow")
 
 INCLUDE = re.compile(r"""^\.(inc\w*|lib)\s+['"]?([^'"\s]+)""", re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
@@ -109,7 +110,20 @@ def own_cells(deck: Path, netlist: Path, listed: list[str]) -> list[str]:
 # Every command bench of signoff/
 # ----------------------------------------------------------------------------
 
-BENCHES = command_benches()
+MODEL = {"name": "model", "command": "python3 benches/model_bench.py",
+         "cell": ["integ1_top", "ota_fc", "cmfb_sc", "bias_casc", "sw_tg", "sw_n", "clkgen", "testmux",
+                  "capbank1", "capbank2", "capbank3", "sg13g2_inv_1"]}
+
+
+def with_model(benches: list) -> list:
+    """The model bench joins the checks before the ladder's configuration lists it."""
+    if any(entry["name"] == "model" for _, entry, _ in benches):
+        return benches
+    listed = sorted(set(configuration(ROOT / "signoff" / "ladder.toml")["cells"]))
+    return [*benches, ("ladder.toml:model", MODEL, listed)]
+
+
+BENCHES = with_model(command_benches())
 
 
 def test_signoff_has_command_benches():

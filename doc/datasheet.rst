@@ -1,0 +1,761 @@
+.. ============================================================================
+.. datasheet.rst  -  datasheet of the susurrus-ladder filter IP
+.. ============================================================================
+
+susurrus-ladder datasheet
+=========================
+
+1 Function and block diagram
+----------------------------
+
+susurrus-ladder is a fully differential third-order elliptic
+switched-capacitor lowpass filter for the baseband of a narrowband sub-GHz
+receiver on IHP SG13G2. It runs from 1.08 V to 1.32 V and from -20 C to
+85 C on a 4 MHz clock. The passband runs to 200 kHz with 0.1 dB of
+equiripple, and the transmission-zero pair sits near 700 kHz. The
+response is set by capacitor ratios and the clock alone.
+
+The filter is a type-I LDI ladder that simulates a doubly terminated RLC
+prototype (MOS switched capacitor ladder filters, Allstot, section 3.1).
+Integrators 1 and 3 carry the node voltages and integrate on phase 1, and
+integrator 2 carries the inductor current and integrates on phase 2. Two
+unswitched feedthrough capacitors between integrators 1 and 3 make the
+zero pair without another amplifier. Each integrator has a folded-cascode
+OTA with a PMOS input pair and gain-boosted NMOS cascodes, and
+switched-capacitor common-mode feedback. Every switched branch is
+parasitic insensitive, with transmission gates on the bottom plates and
+NMOS top-plate switches that open on the early phases.
+
+A production test mode clears the ladder, applies 64 charge steps through
+a 1 pF test capacitor, stops the clock and routes one integrator's held
+output to a pair of test pins (section 4).
+
+.. code-block:: text
+
+              clk                              iref, vcm
+               |                                   |
+             clkgen -- p1, p2, early phases     bias_casc -- cascode biases, vcmi
+               ^                                   |
+              hold          V1, V2          V2, V3 v
+    inp, inn -------> integ1 <------> integ2 <------> integ3 -------------> outp, outn
+    vrefp, vrefn ---> (phase 1)      (phase 2)       (phase 1)
+                        ^   \________ feedthroughs ______/
+             rst_int, step_en
+    test, rst_n, tsel --> seq --> hold, mux_en, mux_sel --> testmux <-- V1, V2, V3
+                                                               |
+                                                         atest_p, atest_n
+
+2 Pins
+------
+
+The pins of the IP are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+   * - inp, inn
+     - input
+     - differential signal, common mode at vcm, 0.6 Vppd full scale
+   * - outp, outn
+     - output
+     - differential output, valid at the end of phase 1
+   * - vcm
+     - input
+     - reference at vdd/2
+   * - iref
+     - input
+     - 10 uA reference current
+   * - clk
+     - input
+     - 4 MHz clock, 50 % duty
+   * - test, rst_n, tsel[1:0]
+     - input
+     - test mode, sequencer reset (active low), integrator select
+   * - vrefp, vrefn
+     - input
+     - reference pair of the charge step
+   * - atest_p, atest_n
+     - output
+     - held output of the selected integrator
+
+3 Electrical characteristics
+----------------------------
+
+3.1 Conditions
+~~~~~~~~~~~~~~
+
+Every figure is given at three corners: tt (typical process, 1.2 V,
+27 C), ss_cold (slow process, wcs passives, 1.08 V, -20 C) and ff_hot (fast
+process, bcs passives, 1.32 V, 85 C). The typical value is the tt figure, and the minimum and maximum are taken
+over the three corners. A row that the specification judges at tt alone
+still lists the other two corners for information. The testbenches drive
+the input through 500 ohm per side, the clock through 50 ohm with 1 ns
+edges and vcm through 200 ohm, and load the outputs with 0.5 pF per side
+and the test pins with 10 pF and 10 Mohm.
+
+The runs that give the figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and date
+   * - CI ladder
+     - ``signoff run signoff/ladder.toml`` in the CI run of ``.ci/run`` on
+       commit 79befe2, 2026-12-24
+   * - CI integ1
+     - ``signoff run signoff/integ1.toml`` in the same CI run
+   * - synth
+     - ``python3 -m model.synth`` on commit 81fe5ae, 2026-12-24
+
+The sources of the figures are given in the following table. Every drawn
+cell is extracted for capacitance only, with each transistor's fingers
+merged into one device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Netlist
+   * - filter, extracted
+     - whole filter, or its three integrators in the loop testbench, on
+       transistors with integrator 1 extracted, and ota_fc,
+       cmfb_sc, sw_tg and sw_n extracted in integrators 2 and 3;
+       bias_casc, clkgen, testmux, capbank2 and capbank3 from their
+       schematics
+   * - block, extracted
+     - block testbench of the extracted ota_fc, cmfb_sc, sw_tg or sw_n,
+       with bias_casc from its schematic
+   * - schematic
+     - block testbench of clkgen or testmux from its schematic
+   * - integ1_top, extracted
+     - extracted integ1_top alone, clocked by clkgen and biased by
+       bias_casc
+   * - geometry
+     - cap_cmim geometry of the extracted capbank1, no simulation
+   * - model
+     - ideal LDI response of the ratio table
+
+3.2 Filter
+~~~~~~~~~~
+
+The figures of the filter are given in the following table. The gain
+error is the gain at 100 kHz less the gain of the ideal LDI response at
+the same frequency, and the attenuation is the gain at 100 kHz less the
+gain at 600 kHz in the same run. The output offset is the mean and the
+mean plus and minus 3 sigma of 20 fixed mismatch seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Run
+   * - ripple to 200 kHz, ideal
+     -
+     - 0.100
+     -
+     - 0.08 to 0.12 (synthesis check)
+     - dB
+     - model
+     - synth
+   * - gain at 100 kHz, ideal
+     -
+     - -6.041
+     -
+     -
+     - dB
+     - model
+     - synth
+   * - attenuation at 600 kHz, ideal
+     -
+     - 34.32
+     -
+     - at least 34.0 (synthesis check)
+     - dB
+     - model
+     - synth
+   * - gain at 100 kHz
+     - -6.028
+     - -5.986
+     - -5.966
+     -
+     - dB
+     - filter, extracted
+     - CI ladder
+   * - gain error at 100 kHz
+     - +0.013
+     - +0.055
+     - +0.075
+     - -0.15 to 0.15
+     - dB
+     - filter, extracted
+     - CI ladder
+   * - attenuation at 600 kHz
+     - 34.32
+     - 34.35
+     - 34.36
+     - at least 32 at tt
+     - dB
+     - filter, extracted
+     - CI ladder
+   * - THD, 50 kHz at 0.6 Vppd
+     - -81.6
+     - -81.6
+     - -77.4
+     - at most -55
+     - dBc
+     - filter, extracted
+     - CI ladder
+   * - supply power, two tones
+     - 0.628
+     - 0.769
+     - 0.915
+     - at most 1.2 at tt
+     - mW
+     - filter, extracted
+     - CI ladder
+   * - start-up, bias within 5 % and output common mode within 20 mV
+     - 1.62
+     - 1.62
+     - 1.62
+     - at most 5
+     - us
+     - filter, extracted
+     - CI ladder
+   * - output offset, mean and 3 sigma
+     - -6.4
+     - +0.4
+     - +7.2
+     - -25 to 25
+     - mV
+     - filter, extracted
+     - CI ladder
+   * - OTA phase margin, phase 1
+     - 76.3
+     - 78.6
+     - 78.6
+     - at least 55
+     - deg
+     - filter, extracted
+     - CI ladder
+   * - OTA phase margin, phase 2
+     - 74.9
+     - 81.6
+     - 81.6
+     - at least 55
+     - deg
+     - filter, extracted
+     - CI ladder
+   * - common-mode phase margin
+     - 94.1
+     - 96.1
+     - 97.2
+     - at least 55
+     - deg
+     - filter, extracted
+     - CI ladder
+   * - integrator loop crossover, integrating phase
+     - 22.5
+     - 22.5
+     - 28.8
+     - at least 13
+     - MHz
+     - filter, extracted
+     - CI ladder
+   * - integrator settling over its step
+     - 0.0028
+     - 0.0028
+     - 0.0079
+     - at most 0.05
+     - %
+     - filter, extracted
+     - CI ladder
+   * - sampling branch settling, full swing
+     - 0.0001
+     - 0.0021
+     - 0.0024
+     - at most 0.1
+     - %
+     - filter, extracted
+     - CI ladder
+
+The response at tt is compared with the ideal LDI response in the
+following figure. The bench applies two tones, so the transistors give
+two points.
+
+.. figure:: img/response_tt.png
+
+   Gain at tt against the ideal LDI response, filter with integrator 1
+   extracted, CI ladder run on commit 79befe2 (``make datasheet``).
+
+The output spectrum of the THD run at tt is shown in the following figure.
+It is the spectrum of 160 samples at the ends of phase 1, which hold two
+periods of the 50 kHz tone.
+
+.. figure:: img/thd_tt.png
+
+   Output spectrum at tt, filter with integrator 1 extracted, CI ladder run
+   on commit 79befe2 (``make datasheet``).
+
+3.3 Amplifier, switches and clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block figures are given in the following table. The amplifier is
+judged at the ends of the output range, vcm plus and minus 0.18 V on each
+side, and the saturation margin is the least Vds less Vdsat of the output
+stack there. The transmission gate is swept over vcm plus and minus
+0.18 V and the top-plate switch from 50 mV below to 100 mV above vcmi.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Run
+   * - OTA DC gain at the range ends
+     - 67.2
+     - 68.5
+     - 69.2
+     - at least 60
+     - dB
+     - block, extracted
+     - CI ladder
+   * - OTA saturation margin at the range ends
+     - 52.9
+     - 55.5
+     - 55.5
+     - at least 50
+     - mV
+     - block, extracted
+     - CI ladder
+   * - input tail, source to drain
+     - 0.231
+     - 0.237
+     - 0.264
+     - at least 0.15
+     - V
+     - block, extracted
+     - CI ladder
+   * - operating points by transient fallback
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - block, extracted
+     - CI ladder
+   * - node movement in 20 us from the operating point
+     - 0.00001
+     - 0.00001
+     - 0.00003
+     - at most 1
+     - mV
+     - block, extracted
+     - CI ladder
+   * - transmission gate on-resistance
+     - 0.89
+     - 1.43
+     - 4.04
+     - at most 5
+     - kohm
+     - block, extracted
+     - CI ladder
+   * - top-plate switch on-resistance
+     - 3.10
+     - 3.37
+     - 4.37
+     - at most 5
+     - kohm
+     - block, extracted
+     - CI ladder
+   * - gap between the phases
+     - 5.37
+     - 5.60
+     - 6.47
+     - at least 3
+     - ns
+     - schematic
+     - CI ladder
+   * - early phase lead
+     - 2.26
+     - 2.33
+     - 2.63
+     - 1.5 to 4
+     - ns
+     - schematic
+     - CI ladder
+   * - phase edge, 10 to 90 %, 0.6 pF
+     - 0.31
+     - 0.37
+     - 0.54
+     - at most 1
+     - ns
+     - schematic
+     - CI ladder
+   * - shortest phase
+     - 115.4
+     - 116.7
+     - 117.0
+     - at least 105
+     - ns
+     - schematic
+     - CI ladder
+   * - phase pulses after hold, and runts
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - schematic
+     - CI ladder
+   * - testmux, wrong routes
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - schematic
+     - CI ladder
+   * - testmux, 10 pF error 2 us after selection
+     - 0.014
+     - 0.017
+     - 0.034
+     - at most 0.1
+     - %
+     - schematic
+     - CI ladder
+
+3.4 Test mode
+~~~~~~~~~~~~~
+
+The test-mode figures of a single pass without mismatch are given in the
+following table, with vrefp minus vrefn at 0.4 V. Each held level is
+judged against the model's prediction for the reference voltage of its
+run, and the allowance is 3 % of the prediction or 5 mV, whichever is
+larger. The virtual-ground error is read 1 ns before the last early-phase
+fall ahead of the stop and divided by the error that would move the held
+level by a tenth of its allowance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Run
+   * - held level, integrator 1
+     - 201.54
+     - 201.65
+     - 201.68
+     - 201.83 ± 6.06
+     - mV
+     - filter, extracted
+     - CI ladder
+   * - held level, integrator 2
+     - 203.55
+     - 203.66
+     - 203.68
+     - 203.82 ± 6.11
+     - mV
+     - filter, extracted
+     - CI ladder
+   * - held level, integrator 3
+     - 201.41
+     - 201.52
+     - 201.55
+     - 201.85 ± 6.06
+     - mV
+     - filter, extracted
+     - CI ladder
+   * - held level error over the allowance, integrator 1
+     - 0.026
+     - 0.030
+     - 0.048
+     - at most 1
+     -
+     - filter, extracted
+     - CI ladder
+   * - held level error over the allowance, integrator 2
+     - 0.024
+     - 0.027
+     - 0.044
+     - at most 1
+     -
+     - filter, extracted
+     - CI ladder
+   * - held level error over the allowance, integrator 3
+     - 0.049
+     - 0.054
+     - 0.073
+     - at most 1
+     -
+     - filter, extracted
+     - CI ladder
+   * - charge transfers with step_en high
+     - 64
+     - 64
+     - 64
+     - exactly 64
+     -
+     - filter, extracted
+     - CI ladder
+   * - phase pulses after the stop
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - filter, extracted
+     - CI ladder
+   * - virtual-ground error at the hold over its bound
+     - 0.116
+     - 0.122
+     - 0.132
+     - at most 1
+     -
+     - filter, extracted
+     - CI ladder
+
+3.5 Drawn integrator
+~~~~~~~~~~~~~~~~~~~~
+
+The figures of the drawn integrator 1 are given in the following table.
+The charge per clock of each branch is fitted from a step on each input in
+turn and compared with the ratio table, and the worst branch is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Run
+   * - charge transfer against the table, worst branch
+     - 0.033
+     - 0.034
+     - 0.055
+     - at most 0.5
+     - %
+     - integ1_top, extracted
+     - CI integ1
+   * - drawn ratio against the table
+     -
+     - 0.0002
+     -
+     - at most 0.1
+     - %
+     - geometry
+     - CI integ1
+   * - drawn feedthrough ratio against the table
+     -
+     - 0.0015
+     -
+     - at most 0.5
+     - %
+     - geometry
+     - CI integ1
+
+4 Test-mode procedure
+---------------------
+
+4.1 Sequence
+~~~~~~~~~~~~
+
+The tester keeps clk running at 4 MHz throughout, holds rst_n high and
+sets tsel before raising test, because the sequencer latches tsel on the
+clock edge that starts the cycle. With test high the sequencer resets the
+integrators for 4 clocks and then switches the test capacitor of
+integrator 1 between vrefp and vrefn for 64 clocks. It raises hold during
+the 64th period, the clock generator finishes that period and then keeps
+every phase low, and one clock after the stop the selected integrator is
+routed to atest_p and atest_n. The held level is read 2 us after the
+stop. When test falls, step_en falls at the next clock edge and hold is
+released one clock later, before the first new phase. The timing of one
+cycle is given in the following table, counted from the clock edge that
+sees test high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Length
+     - Time from test high
+   * - reset (rst_int)
+     - 4 clocks
+     - 0 to 1 us
+   * - charge step (step_en)
+     - 64 clocks
+     - 1 us to 17 us
+   * - stop, every phase low
+     - until test falls
+     - from about 17 us
+   * - test pins routed (mux_en)
+     - from one clock after the stop
+     - from about 17.25 us
+   * - read
+     -
+     - 2 us after the stop, about 19 us
+   * - test low
+     - at least 2 clocks before the next cycle
+     - after the read
+
+The tsel codes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tsel[1:0]
+     - Routed to atest_p, atest_n
+   * - 00
+     - none, test pins at vcm
+   * - 01
+     - integrator 1
+   * - 10
+     - integrator 2
+   * - 11
+     - integrator 3
+
+The test cycle at tt is shown in the following figure. The upper panel
+gives each integrator's output at the ends of phase 1 and its level at the
+read, the middle panel the test pins of the three cycles around their own
+stop, and the lower panel the phases.
+
+.. figure:: img/testmode_tt.png
+
+   Test cycles at tt, filter with integrator 1 extracted, CI ladder run on
+   commit 79befe2 (``make datasheet``).
+
+4.2 Two-pass read
+~~~~~~~~~~~~~~~~~
+
+On silicon each held level also carries the ladder's DC offset and the
+charge injection of the switches, with a sigma of about 3 mV against an
+allowance of about 6 mV. The tester therefore runs each code twice, the
+second time with vrefp and vrefn swapped, and judges half the difference
+of the two held levels. The offset and the charge injection cancel in that
+difference. Each integrator then needs two cycles, so a full test is six
+cycles of about 20 us each.
+
+The half-difference must lie within 3 % of the prediction or 5 mV,
+whichever is larger. The prediction is proportional to half the
+difference of vrefp minus vrefn between the two passes, as given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - Held level per volt of vrefp minus vrefn
+     - At 0.4 V (mV)
+     - Allowance at 0.4 V (mV)
+   * - 1
+     - 0.50459
+     - 201.83
+     - 6.06
+   * - 2
+     - 0.50955
+     - 203.82
+     - 6.11
+   * - 3
+     - 0.50463
+     - 201.85
+     - 6.06
+
+On five mismatch seeds at tt the worst half-difference error was 0.27 mV,
+or 0.044 of the allowance, against 2.50 mV for a single pass (Two-pass
+test mode, section 3). That run was made on the schematics of an earlier
+commit and has not been repeated with integrator 1 extracted.
+
+5 Layout
+--------
+
+Integrator 1 is drawn in Magic from ``layout/integ1.tcl`` and
+``layout/integ1_top.tcl``. The capacitor array lies at the bottom in
+common centroid with one ring of dummies, and above it are a channel of
+Metal3 tracks, the row of switches, a channel of clock tracks, the
+TopMetal1 rails, the amplifier turned a quarter with its inputs facing the
+virtual grounds, and the CMFB. Every drawn cell is clean in the PDK's
+KLayout DRC and matches its schematic in LVS in the CI integ1 run. The
+areas from that run are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um²)
+   * - sw_n
+     - 12.3
+   * - sw_tg
+     - 49.1
+   * - cmfb_sc
+     - 1,045
+   * - ota_fc
+     - 5,593
+   * - capbank1
+     - 30,392
+   * - integ1, integ1_top
+     - 57,350
+
+.. figure:: img/integ1_top.png
+
+   integ1_top as drawn (``make layout-png``).
+
+Integrators 2 and 3, bias_casc, clkgen, testmux and the sequencer are not
+drawn, so the area of the whole IP is not known.
+
+6 Misses
+--------
+
+The CI ladder run ended with the verdict OPEN, because the rows below are
+not built yet and stand as pending. The CI integ1 run passed.
+
+The error and noise model of the ladder was not built in that run. The
+model's agreement with the transistors' gain at 100 kHz (at most 0.1 dB),
+its in-band noise estimate (at most 120 uVrms, a stretch row) and the
+passband ripple over 40 capacitor-mismatch seeds (at most 0.2 dB, a
+stretch row) therefore have no figure. The held levels are judged against
+the ideal LDI model instead, and the circuit fault that must move a figure
+of the model is not planted.
+
+The sequencer has not been through its self-checking bench, the Icarus
+reset test or the sg13g2_stdcell OpenROAD flow, so the logic rows
+(logic_bench, logic_reset) and the flow rows (route violations, setup and
+hold slack at the slow and fast corners, the 5 % derate) have no figure.
+The logic fault is not planted either. In the test-mode runs the
+sequencer runs from its RTL in Icarus beside ngspice.
+
+One budget of the plan is missed where the ranges cross. The output stack
+keeps at least 50 mV above saturation at the ends of the output range at
+the three corners and at three of the five crossings, but at 1.08 V and
+85 C it keeps only 13.1 mV on the slow process and 12.3 mV on the fast
+one. At 1.08 V each side of the stack has 0.36 V at the range end, and at
+85 C the sink and its cascode need 0.33 V of it, so no split of the bias
+leaves 50 mV on both. Three recorded attempts did not close it (Design
+notes, note 1.10), and the amplifier still has 61.5 dB of gain at the
+range ends there, over its 60 dB budget (Crossings of the ranges,
+section 1).
