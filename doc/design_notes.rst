@@ -358,6 +358,15 @@ the corner named.
    held 1 pF by 0.002 % over the cycle. The node left without a DC path
    was not identified.
 
+2.16 Model agreement read on the switching kick
+   Cause: the model bench first read the transistors' output at the end of
+   phase 1, where the opening switches kick it, and gain_diff_db came to
+   -0.064 dB at tt and -0.086 dB at ff_hot against its 0.1 dB limit.
+   Fix: the output is read 10 ns before phase 1 ends, and the figure is
+   -0.0037 to -0.0051 dB over the corners. The response bench still reads
+   at the edge, so its passband figures may carry the same 0.06 dB; this
+   stands in ``signoff/pending``.
+
 3 Layout
 --------
 

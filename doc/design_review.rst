@@ -78,7 +78,9 @@ built yet, the item stands in ``signoff/pending``.
      - Sampling capacitors of 0.5 pF put the in-band noise over budget.
      - medium
      - Unit-resistance branches of 1 pF (at least 0.8 pF).
-     - Not built yet: the model's in-band noise at ff_hot.
+     - model bench, stretch row ``inband_noise`` at every corner: 83.6 uVrms
+       at ff_hot, 75.2 at tt and 68.0 at ss_cold, an estimate from .noise
+       and kT/C, against 120 uVrms.
    * - 7
      - The hold transition loses a charge transfer if the last period runs
        without the test charge.
@@ -201,7 +203,10 @@ the model.
        level files that define no cell in it.
      - ``tests/test_command_decks.py``; ``tests/test_benches.py`` keeps the
        loaded branch of integrators 2 and 3 when integ1_top comes from its
-       schematic. The held-level part waits for the model.
+       schematic. The testmode bench predicts each held level with the
+       model from its own ``$SIGNOFF_NETLIST`` in its own folder, and the
+       model bench computes its own; rows ``held_level_int1`` to
+       ``held_level_int3``.
    * - 14
      - With a constant level on every input only the weighted sum of the
        branches is seen.

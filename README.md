@@ -56,7 +56,7 @@ The ports of the IP are given in the following table.
 The rows of the specification and of this project are given in the
 following table with their worst corner. Unless the table says otherwise,
 every figure comes from one whole run of `.ci/run` in a clean clone of
-commit 79befe2 on 2026-12-24 (`signoff run signoff/ladder.toml` and
+commit bb50714 on 2026-12-24 (`signoff run signoff/ladder.toml` and
 `signoff run signoff/integ1.toml`, corners tt, ss_cold and ff_hot). In that
 run integrator 1 is its extracted layout, and ota_fc, cmfb_sc, sw_tg and
 sw_n are extracted in integrators 2 and 3 as well, capacitance only, with
@@ -79,9 +79,9 @@ response of the ratio table has 0.100 dB of ripple to 200 kHz, -6.041 dB at
 | cmfb_pm | common-mode phase margin | at least 55 deg | 94.1 deg (ss_cold) | 94.1 to 97.2 deg |
 | startup_time | bias, and output common mode within 20 mV of vcm | at most 5 us | 1.62 us (ss_cold) | 1.62 us |
 | output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -6.4 to +7.2 mV (tt) | tt only |
-| held_level_int1 | held level error over its allowance | at most 1 | 0.048 (ss_cold) | 0.026 to 0.048 |
-| held_level_int2 | held level error over its allowance | at most 1 | 0.044 (ss_cold) | 0.024 to 0.044 |
-| held_level_int3 | held level error over its allowance | at most 1 | 0.073 (ss_cold) | 0.049 to 0.073 |
+| held_level_int1 | held level against the model's prediction, over its allowance | at most 1 | 0.045 (ss_cold) | 0.023 to 0.045 |
+| held_level_int2 | held level against the model's prediction, over its allowance | at most 1 | 0.047 (ss_cold) | 0.026 to 0.047 |
+| held_level_int3 | held level against the model's prediction, over its allowance | at most 1 | 0.070 (ss_cold) | 0.046 to 0.070 |
 | ota_gain_range | OTA gain at the output range ends | at least 60 dB | 67.2 dB (ss_cold) | 67.2 to 69.2 dB |
 | ota_sat_margin | least Vds less Vdsat of the output stack at the range ends | at least 50 mV | 52.9 mV (ff_hot) | 52.9 to 55.5 mV |
 | ota_op_fallbacks, ota_op_settled | operating points by fallback; move in 20 us of transient | 0; at most 1 mV | 0; 0.00003 mV (ss_cold) | every corner |
@@ -102,7 +102,15 @@ response of the ratio table has 0.100 dB of ripple to 200 kHz, -6.041 dB at
 | integ1_charge_transfer | worst branch charge per clock against the table, extracted integ1_top alone | at most 0.5 % | 0.055 % (ss_cold) | 0.033 to 0.055 % |
 | capbank1_ratio_geometry | drawn ratio against the table, extracted capbank1 | at most 0.1 % | 0.0002 % | geometry |
 | capbank1_feedthrough_geometry | drawn feedthrough ratio, extracted capbank1 | at most 0.5 % | 0.0015 % | geometry |
-| model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | | | not built yet (pending) | |
+| model_agreement | model gain at 100 kHz less the transistors' gain | -0.1 to 0.1 dB | -0.0051 dB (ff_hot) | -0.0051 to -0.0037 dB |
+| inband_noise (stretch) | in-band output noise, an estimate from .noise and kT/C (model) | at most 120 uVrms | 83.6 uVrms (ff_hot) | 68.0 to 83.6 uVrms |
+| ripple_mismatch (stretch) | worst passband ripple over 40 capacitor-mismatch seeds (model) | at most 0.2 dB | 0.1010 dB | 0.1010 dB |
+| logic_bench | sequencer RTL against its reference model, failures | 0 | 0 | RTL |
+| logic_reset | outputs unknown after reset | 0 | 0 | RTL |
+| gates_bench | the same bench on the synthesized netlist, failures | 0 | 0 | zero-delay gates |
+| flow_violations | routing violations, OpenROAD on sg13g2_stdcell | 0 | 0 | routed |
+| flow_setup_slack, flow_hold_slack | worst slack, slow and fast corners, 5 % derate | at least 0 ns | 197.6 ns, 0.096 ns | routed |
+| flow_derate | on-chip variation derate applied | at least 5 % | 5 % | routed |
 
 The settle bench reads each output 3 ns before its early phase falls, ahead
 of the top-plate switches' kick (design note 2.14). Integrator 1's
@@ -110,10 +118,19 @@ capacitor array was routed again so that the two virtual grounds see the
 same capacitance and the outputs less (design notes 3.12 and 3.13), which
 took integrator_settling from 0.111 % to 0.0079 % on the extracted cell.
 The ron bench judges sw_n around the vcmi that bias_casc gives at each
-corner (design note 2.13). After the run above, that bench's sampled bottom
-plate got a DC path, because its operating point at ss_cold had taken the
-transient fallback; `signoff sim signoff/ladder.toml ron --corner C` then
-converged directly at the three corners with the same figures.
+corner (design note 2.13), and its sampled bottom plate has a DC path, so
+that every operating point converges without the transient fallback.
+
+The error and noise model (`model/errors.py`) runs the ladder's state
+equations with the capacitors of the simulated netlist, the OTA's gain and
+input capacitance from block runs, kT/C and OTA noise. At tt its gain at
+100 kHz is 0.0112 dB under the ideal LDI response, almost all from the
+OTA's finite gain (-0.0104 dB), and its noise estimate is 75.2 uVrms
+(60.4 from kT/C, 44.8 from the OTAs); `make model` prints its error table.
+The testmode bench judges each held level against the model's prediction
+from its own netlist. The sequencer is checked against a reference model
+written apart from it (`verif/`), and goes through the stock OpenROAD flow
+with `flow/config.mk` and `flow/constraint.sdc`.
 
 Integrator 1 is drawn in Magic by `layout/integ1.tcl` and
 `layout/integ1_top.tcl` (picture below, from `make layout-png`). The
@@ -136,19 +153,24 @@ the following table.
 
 ![integrator 1 as drawn](doc/img/integ1_top.png)
 
-The whole `.ci/run` took 39.8 minutes on 8 cores. `signoff/ladder.toml`
-used 245 CPU-minutes in 39.2 minutes, and `signoff/integ1.toml`, run beside
-it, 37.7 minutes of wall time and 53 CPU-minutes. The slowest single run
-of either used 15.6 minutes of CPU (thd at ss_cold).
+The whole `.ci/run` took 40.9 minutes on 8 cores. `signoff/ladder.toml`
+used 224 CPU-minutes in 40.2 minutes, and `signoff/integ1.toml`, run beside
+it, 32.4 minutes of wall time and 42 CPU-minutes. The slowest single run
+of either used 12.6 minutes of CPU (thd at tt). Both configurations end
+SIGNOFF PASS.
 
-Every row, cell and fault of the specification that is not built yet, and
-every budget still missed, is listed in `signoff/pending`, which CI prints.
-Two planted faults are caught: a clock generator whose phase gates take
-hold before its register (clkgen bench) and the feedthrough capacitor of
-integrator 1 wired to the wrong halves of V3 (integ1_charge_transfer,
-200 % at every corner).
+Every part of the specification that is not built yet, and every budget
+still missed, is listed in `signoff/pending`, which CI prints. Four planted
+faults are caught: a clock generator whose phase gates take hold before its
+register (clock_runts), the feedthrough capacitor of integrator 1 wired to
+the wrong halves of V3 (integ1_charge_transfer, 200 % at every corner), the
+branches from integrator 2 into integrator 3 on the wrong phases, which the
+model's capacitors do not show (model_agreement, +1.45 dB at every corner),
+and a step count that ends a clock early in the sequencer (logic_bench, 274
+failures).
 
-The crossings of the supply, temperature and process ranges are given in
+The datasheet is `doc/datasheet.rst`. The crossings of the supply,
+temperature and process ranges are given in
 `doc/crossings.rst` and the two-pass test mode in `doc/twopass.rst`. Every
 row is met at every crossing except ota_sat_margin, the plan's cascode
 saturation budget, at 1.08 V and 85 C (13.1 mV slow, 12.3 mV fast), which
