@@ -8,9 +8,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
-
-from post_common import ROOT, command_bench, command_levels, main
+from post_common import ROOT, command_bench, command_levels
 import model_post
 from testmode import signoff_file, simulate
 from model import capacitors, errors, ldi, netlist as spice_netlist

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import testmode_post
-from post_common import ROOT, command_bench, command_levels, main
+from post_common import ROOT, command_bench, command_levels
 from model import capacitors, errors, measure
 
 SEQUENCER = ROOT / "build" / "logic" / "seq.vvp"

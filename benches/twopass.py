@@ -12,7 +12,7 @@ from pathlib import Path
 
 import testmode
 import testmode_post
-from post_common import command_bench, cpu_seconds, main
+from post_common import command_bench, cpu_seconds
 from model import ldi, measure
 
 PASSES = {"plus": False, "minus": True}
