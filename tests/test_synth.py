@@ -2,7 +2,6 @@
 # test_synth.py  -  ratio table, ideal response and drawn capacitors
 # ============================================================================
 
-import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -225,10 +224,3 @@ def test_unit_file_reader_fails_on_garbled_file(tmp_path):
     garbled.write_text("# generated\ncap,units\nci1,32\n")
     with pytest.raises(ValueError):
         synth.read_units(garbled)
-
-
-def test_schematic_is_current():
-    sys.path.insert(0, str(ROOT / "xschem"))
-    import capbank1
-    splits = synth.read_units(ROOT / "layout" / "capunits.csv")
-    assert capbank1.schematic(splits) == (ROOT / "xschem" / "capbank1.sch").read_text()

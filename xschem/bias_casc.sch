@@ -7,7 +7,6 @@ E {}
 T {--------------------------------------------------------
 bias_casc.sch  -  cascode bias and input common mode
 --------------------------------------------------------} -200 -620 0 0 0.3 0.3 {}
-T {drawn by python3 xschem/draw/gen_bias.py; edit that script} -400 -330 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -100 120 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} 340 60 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} 600 60 0 0 {name=p3 lab=vbpc}

@@ -7,7 +7,6 @@ E {}
 T {--------------------------------------------------------
 cmfb_sc.sch  -  switched-capacitor common-mode feedback
 --------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
-T {drawn by python3 xschem/draw/gen_cmfb.py; edit that script} -400 -330 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -120 0 0 0 {name=p1 lab=outp}
 C {devices/ipin.sym} 1520 0 0 1 {name=p2 lab=outn}
 C {devices/opin.sym} 700 560 0 0 {name=p3 lab=cmc}

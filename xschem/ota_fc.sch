@@ -7,7 +7,6 @@ E {}
 T {--------------------------------------------------------
 ota_fc.sch  -  folded-cascode OTA, boosted NMOS cascodes
 --------------------------------------------------------} -900 -760 0 0 0.3 0.3 {}
-T {drawn by python3 xschem/draw/gen_ota.py; edit that script} -400 -330 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -180 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 200 -180 0 1 {name=p2 lab=inn}
 C {devices/opin.sym} 300 -90 0 1 {name=p3 lab=outp}

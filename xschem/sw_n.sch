@@ -7,7 +7,6 @@ E {}
 T {--------------------------------------------------------
 sw_n.sch  -  top-plate NMOS switch
 --------------------------------------------------------} -400 -300 0 0 0.3 0.3 {}
-T {drawn by python3 xschem/draw/gen_sw.py; edit that script} -400 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -100 -120 0 1 {name=pin1 lab=a}
 C {devices/iopin.sym} -100 120 0 1 {name=pin2 lab=b}
 C {devices/ipin.sym} -100 0 0 0 {name=pin3 lab=on}
