@@ -11,7 +11,7 @@ from pathlib import Path
 
 import logic_common as logic
 from post_common import ROOT, main
-from model import measure
+import measure
 
 CONFIG   = ROOT / "flow" / "config.mk"
 PLATFORM = "ihp-sg13g2"

@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from post_common import ROOT
-from model import measure
+import measure
 
 RTL         = ROOT / "rtl" / "seq.sv"
 MODEL       = ROOT / "verif" / "seq_model.sv"

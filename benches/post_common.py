@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 CPU_LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)$")
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import testmode_post
 from post_common import ROOT, command_bench, command_levels
-from model import capacitors, errors, measure
+import measure
+from model import capacitors, errors
 
 SEQUENCER = ROOT / "build" / "logic" / "seq.vvp"
 STOP_US   = 22.5

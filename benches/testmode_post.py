@@ -7,7 +7,8 @@ import math
 import numpy as np
 
 from post_common import cpu_seconds
-from model import errors, measure
+import measure
+from model import errors
 
 READ_DELAY = 2e-6
 ALLOWANCE  = 0.03

@@ -13,7 +13,8 @@ from pathlib import Path
 import testmode
 import testmode_post
 from post_common import command_bench, cpu_seconds
-from model import ldi, measure
+import measure
+from model import ldi
 
 PASSES = {"plus": False, "minus": True}
 

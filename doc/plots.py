@@ -21,7 +21,8 @@ import response_post  # noqa: E402
 import testmode_post  # noqa: E402
 import thd_post  # noqa: E402
 from post_common import phase1_samples  # noqa: E402
-from model import ldi, measure  # noqa: E402
+import measure  # noqa: E402
+from model import ldi  # noqa: E402
 
 CORNER   = "tt"
 DPI      = 80

@@ -17,7 +17,8 @@ import settle_post      # noqa: E402
 import startup_post     # noqa: E402
 import testmode_post    # noqa: E402
 import thd_post         # noqa: E402
-from model import errors, ldi, measure  # noqa: E402
+import measure  # noqa: E402
+from model import errors, ldi  # noqa: E402
 
 PERIOD = 250e-9
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import flow          # noqa: E402
 import logic_common  # noqa: E402
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 FAULT = ROOT / "tests" / "faults" / "step_count_early.patch"
 

@@ -2,10 +2,14 @@
 # test_measure.py  -  waveform measurements on signals with known answers
 # ============================================================================
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import measure
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 
 FS = 4e6
 

@@ -13,7 +13,7 @@ SPEC = ROOT / "tests" / "cases" / "plots" / "spec"
 sys.path.insert(0, str(ROOT / "doc"))
 
 import plots  # noqa: E402
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 F_CLOCK = 4e6
 
