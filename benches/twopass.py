@@ -14,7 +14,7 @@ import testmode
 import testmode_post
 from post_common import command_bench, cpu_seconds
 import measure
-from model import ldi
+from model import errors
 
 PASSES = {"plus": False, "minus": True}
 
@@ -33,26 +33,31 @@ def pass_figures(folder: Path) -> dict:
     }
 
 
-def combine(plus: dict, minus: dict, table, simulated_us: float) -> dict:
-    """Half the difference of the two passes, and the first pass alone, against the ideal levels."""
+def combine(plus: dict, minus: dict, params: errors.Parameters, simulated_us: float) -> dict:
+    """Half the difference of the two passes, and the first pass alone, against the model.
+
+    params is the error model of the netlist that both passes simulate. Each
+    pass is predicted at its own vref, so the model's half-difference is the
+    level that the tester compares with.
+    """
     if not plus["vref"] > 0 > minus["vref"]:
         raise measure.MeasureError(f"vref is {plus['vref']:.4g} V and {minus['vref']:.4g} V, "
                                    "not of opposite signs in the two passes")
-    vref = 0.5 * (plus["vref"] - minus["vref"])
-    predicted = ldi.held_levels(table, vref, testmode_post.TRANSFERS)
+    high_model = errors.held_levels(params, plus["vref"], testmode_post.TRANSFERS)
+    low_model = errors.held_levels(params, minus["vref"], testmode_post.TRANSFERS)
     result = {}
     for index in (1, 2, 3):
-        ideal = predicted[index - 1]
+        predicted = 0.5 * (high_model[index - 1] - low_model[index - 1])
         high, low = plus["held"][index - 1], minus["held"][index - 1]
-        half = 0.5 * (high - low) - ideal
-        single = high - ideal
-        result[f"predicted_int{index}_mv"] = 1e3 * ideal
+        half = 0.5 * (high - low) - predicted
+        single = high - high_model[index - 1]
+        result[f"predicted_int{index}_mv"] = 1e3 * predicted
         result[f"plus_int{index}_mv"] = 1e3 * high
         result[f"minus_int{index}_mv"] = 1e3 * low
         result[f"half_err_int{index}_mv"] = 1e3 * half
         result[f"single_err_int{index}_mv"] = 1e3 * single
-        result[f"half_ratio_int{index}"] = abs(half) / testmode_post.allowance(ideal)
-        result[f"single_ratio_int{index}"] = abs(single) / testmode_post.allowance(ideal)
+        result[f"half_ratio_int{index}"] = abs(half) / testmode_post.allowance(predicted)
+        result[f"single_ratio_int{index}"] = abs(single) / testmode_post.allowance(high_model[index - 1])
     result["half_ratio_max"] = max(result[f"half_ratio_int{index}"] for index in (1, 2, 3))
     result["single_ratio_max"] = max(result[f"single_ratio_int{index}"] for index in (1, 2, 3))
     result["transfers_min"] = min(plus["transfers"], minus["transfers"])
@@ -76,8 +81,9 @@ def figures(folder: Path) -> dict:
     if not seed.isdigit():
         raise measure.MeasureError("SIGNOFF_SEED is not set: run the bench with mismatch samples")
     plus, minus = decks(folder)
+    params = testmode.model_parameters()
     testmode.simulate([plus, minus])
-    result = combine(pass_figures(plus), pass_figures(minus), ldi.design(), testmode.STOP_US)
+    result = combine(pass_figures(plus), pass_figures(minus), params, testmode.STOP_US)
     return {"seed": int(seed)} | result
 
 

@@ -43,7 +43,7 @@ def read_samples(out: Path, expected: int) -> list[dict[str, float]]:
 
 
 def rows(samples: list[dict[str, float]]) -> list[tuple]:
-    """Seed, integrator, ideal level, and each error in mV with its share of the allowance."""
+    """Seed, integrator, predicted level, and each error in mV with its share of the allowance."""
     return [(int(figures["seed"]), index, figures[f"predicted_int{index}_mv"],
              figures[f"half_err_int{index}_mv"], figures[f"half_ratio_int{index}"],
              figures[f"single_err_int{index}_mv"], figures[f"single_ratio_int{index}"])
@@ -62,13 +62,15 @@ def main(argv: list[str]) -> int:
 
     print("Two-pass test mode at tt, one run per seed and vref polarity. The held levels are")
     print("read at the integrators' output nets, not through the test multiplexer. Errors are")
-    print("against the ideal levels of model/ldi.py (held_levels), in mV and as a fraction")
-    print(f"of the allowance ({100 * ALLOWANCE:g} % of the ideal level, at least {1e3 * FLOOR:g} mV).")
+    print("against the error model's prediction from the simulated netlist's capacitors,")
+    print("the half-difference against the model's half-difference and the single pass")
+    print("against its own polarity, in mV and as a fraction of the allowance")
+    print(f"({100 * ALLOWANCE:g} % of the predicted level, at least {1e3 * FLOOR:g} mV).")
     print()
-    print(f"{'seed':>6} {'integrator':>10} {'ideal mV':>9} {'half-diff mV':>13} {'of allow.':>9}"
+    print(f"{'seed':>6} {'integrator':>10} {'model mV':>9} {'half-diff mV':>13} {'of allow.':>9}"
           f" {'single mV':>10} {'of allow.':>9}")
-    for seed, index, ideal, half, half_ratio, single, single_ratio in table:
-        print(f"{seed:>6} {index:>10} {ideal:>9.2f} {half:>13.3f} {half_ratio:>9.3f}"
+    for seed, index, predicted, half, half_ratio, single, single_ratio in table:
+        print(f"{seed:>6} {index:>10} {predicted:>9.2f} {half:>13.3f} {half_ratio:>9.3f}"
               f" {single:>10.3f} {single_ratio:>9.3f}")
     print()
     for label, column in (("half-difference", 4), ("single pass", 6)):
