@@ -4,12 +4,16 @@
 
 import math
 import os
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
 
-from post_common import ROOT, command_bench, command_levels
+import numpy as np
+
+import measure
 import model_post
+from post_common import ROOT, command_bench, command_levels
 from testmode import signoff_file, simulate
 from model import capacitors, errors, ldi, netlist as spice_netlist
 
@@ -17,6 +21,7 @@ STOP_US     = 16
 VREF_DIFF   = 0.4
 TRANSFERS   = 64
 SEEDS       = range(1, 41)
+OTA_SEEDS   = range(1, 21)
 NOISE_BAND  = 200e3
 
 
@@ -32,7 +37,8 @@ def ota_deck() -> str:
     header, netlist = signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST")
     lines = ["* model: OTA of integrator 1, gain, input capacitance and noise"]
     lines += _includes(header, netlist, ROOT / "benches" / "model_ota.sp")
-    lines += ["",
+    lines += [".param loop=0",
+              "",
               "* KLU gives wrong .noise results, so the sparse solver is used.",
               ".options sparse num_threads=1",
               ".control",
@@ -64,14 +70,55 @@ def tone_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-def decks(folder: Path) -> tuple[Path, Path]:
-    runs = []
-    for name, text in (("ota", ota_deck()), ("tone", tone_deck())):
-        run = folder / name
-        run.mkdir(parents=True, exist_ok=True)
-        (run / "deck.sp").write_text(text)
-        runs.append(run)
-    return runs[0], runs[1]
+# signoff draws mismatch only for a row's samples, and benches share no
+# results, so the offset runs load the kit's mismatch section of the
+# low-voltage MOS themselves, each with a fixed seed of its own.
+
+MOS_LIBRARY = re.compile(r"^(\.lib\s+\S*cornerMOSlv\.lib\s+mos_[a-z]+)[ \t]*$", re.M)
+SEED_OPTION = re.compile(r"^\.option seed=\d+", re.M)
+
+
+def mismatch_header(text: str, seed: int) -> str:
+    """The corner's header with its low-voltage MOS drawn for mismatch at seed."""
+    drawn, libraries = MOS_LIBRARY.subn(r"\1_mismatch", text)
+    seeded, options = SEED_OPTION.subn(f".option seed={seed}", drawn)
+    if libraries != 1 or options != 1:
+        raise measure.MeasureError(f"the corner's header has {libraries} low-voltage MOS libraries "
+                                   f"and {options} seed options, not one of each")
+    return seeded
+
+
+def offset_deck(seed: int) -> str:
+    netlist = signoff_file("SIGNOFF_NETLIST")
+    lines = [f"* model: OTA of integrator 1 in unity feedback, mismatch seed {seed}"]
+    lines += _includes(Path("header.spice"), netlist, ROOT / "benches" / "model_ota.sp")
+    lines += [".param loop=1",
+              "",
+              ".options num_threads=1",
+              ".control",
+              "op",
+              "let ota_out_diff = v(outp) - v(outn)",
+              "print ota_out_diff",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _run_folder(folder: Path, text: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    return folder
+
+
+def decks(folder: Path) -> tuple[Path, Path, list[Path]]:
+    ota = _run_folder(folder / "ota", ota_deck())
+    tone = _run_folder(folder / "tone", tone_deck())
+    header = signoff_file("SIGNOFF_HEADER").read_text()
+    offsets = []
+    for seed in OTA_SEEDS:
+        run = _run_folder(folder / f"offset_{seed}", offset_deck(seed))
+        (run / "header.spice").write_text(mismatch_header(header, seed))
+        offsets.append(run)
+    return ota, tone, offsets
 
 
 # ----------------------------------------------------------------------------
@@ -110,12 +157,14 @@ def parameters(netlist: Path, ota: dict, ota_folder: Path | None) -> errors.Para
 
 def figures(folder: Path) -> dict:
     netlist = signoff_file("SIGNOFF_NETLIST")
-    ota_folder, tone_folder = decks(folder)
-    simulate([ota_folder])
-    simulate([tone_folder])
+    ota_folder, tone_folder, offset_folders = decks(folder)
+    for run in [ota_folder, *offset_folders, tone_folder]:
+        simulate([run])
 
     ota = model_post.ota_figures(ota_folder)
     params = parameters(netlist, ota, ota_folder)
+    drawn = np.array([model_post.loop_offset_v(run, ota["gain"]) for run in offset_folders])
+    out_mean, out_sigma = errors.offset_spread(params, float(drawn.std(ddof=1)))
     design = ldi.design()
 
     times, transistors, vin = model_post.tone_samples(tone_folder)
@@ -144,6 +193,10 @@ def figures(folder: Path) -> dict:
         "ota_unity_mhz": 1e-6 * ota["unity_hz"],
         "ota_cin_ff": 1e3 * ota["cin_pf"],
         "ota_offset_uv": 1e6 * ota["offset_v"],
+        "ota_offset_seed_mean_uv": 1e6 * float(drawn.mean()),
+        "ota_offset_seed_sigma_uv": 1e6 * float(drawn.std(ddof=1)),
+        "offset_out_mean_mv": 1e3 * out_mean[2],
+        "offset_out_sigma_mv": 1e3 * out_sigma[2],
     }
     for index in errors.INTEGRATORS:
         result[f"held_int{index}_pred_mv"] = 1e3 * held[index - 1]

@@ -1,8 +1,9 @@
 * ============================================================================
 * model_ota.sp  -  OTA of integrator 1 in its integrating-phase load
 * ============================================================================
-* The OTA runs open loop about vcmi. Its integrating capacitors return to the
-* drive ahead of the current probes, so vmp and vmn carry the gate current alone.
+* The OTA runs open loop about vcmi, or in unity feedback with loop=1. Its
+* integrating capacitors return to the drive ahead of the current probes, so
+* vmp and vmn carry the gate current alone.
 
 * supplies and bias
 vdd_ota   vdd_o  0  {vdd}
@@ -22,8 +23,9 @@ rp1b      low    p1b   50
 rp2       low    p2    50
 rp2b      high   p2b   50
 
-* differential drive
-vd        vd     0     dc 0 ac 1
+* differential drive; loop=1 feeds the output back for the offset runs
+vd        vd     vfb   dc 0 ac 1
+efb       vfb    0     outn outp {loop}
 einp      gp_s   vcmi  vd 0  0.5
 einn      gn_s   vcmi  vd 0 -0.5
 vmp       gp_s   gp    0

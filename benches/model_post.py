@@ -52,6 +52,13 @@ def ota_figures(folder: Path) -> dict[str, float]:
     }
 
 
+def loop_offset_v(folder: Path, gain: float) -> float:
+    """Input offset of the OTA in unity feedback: out = A (vos - out)."""
+    if not (np.isfinite(gain) and gain > 1.0):
+        raise measure.MeasureError(f"OTA gain {gain!r} cannot refer an offset to the input")
+    return printed(folder, "ota_out_diff") * (1.0 + 1.0 / gain)
+
+
 def ota_noise_v2(folder: Path, corner_hz: float) -> float:
     """Input noise of the OTA sampled at the end of a phase, for a closed-loop corner."""
     data = measure.read_wrdata(folder / "ota_noise.txt", 1)

@@ -190,6 +190,22 @@ def offset_outputs(p: Parameters) -> np.ndarray:
     return np.linalg.solve(np.eye(3) - f, c)
 
 
+def offset_spread(p: Parameters, sigma_v: float) -> tuple[np.ndarray, np.ndarray]:
+    """Mean and sigma of each settled output, every OTA's offset drawn apart.
+
+    Each OTA's offset has p.offset_v as its mean and sigma_v as its spread.
+    The settled outputs are linear in the offsets, so each output's variance
+    is the sum over the OTAs of (d v / d vos_i)^2 sigma_v^2.
+    """
+    if not (math.isfinite(sigma_v) and sigma_v >= 0):
+        raise ModelError(f"offset sigma must be a non-negative number: {sigma_v!r}")
+    zero = replace(p, offset_v=(0.0,) * 3)
+    base = offset_outputs(zero)
+    gains = np.column_stack([offset_outputs(replace(zero, offset_v=tuple(unit))) - base
+                             for unit in np.eye(3)])
+    return offset_outputs(p), sigma_v * np.sqrt((gains ** 2).sum(axis=1))
+
+
 # ----------------------------------------------------------------------------
 # Held levels of the test mode
 # ----------------------------------------------------------------------------

@@ -21,6 +21,11 @@ DRAWN = ("integ1", "integ1_top")
 # logic benches run Icarus and the flow runs OpenROAD
 NO_DECKS = ("capgeom", "logic_bench", "logic_reset", "flow")
 
+# signoff's header and the model bench's mismatch copies of it carry the
+# kit's model libraries
+HEADER = "header.spice"
+HEADER_TEXT = ".lib /nowhere/cornerMOSlv.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n"
+
 INCLUDE = re.compile(r"""^\.(inc\w*|lib)\s+['"]?([^'"\s]+)""", re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 
@@ -62,7 +67,9 @@ def definitions(deck: Path, seen=()) -> list[tuple[str, Path]]:
             found.append((match[1].lower(), deck))
         elif match := INCLUDE.match(line):
             if match[1].lower() == "lib":
-                raise AssertionError(f"{deck}: {line}: a command deck takes its models from $SIGNOFF_HEADER")
+                if deck.name != HEADER:
+                    raise AssertionError(f"{deck}: {line}: a command deck takes its models from $SIGNOFF_HEADER")
+                continue
             name = os.path.expandvars(match[2].replace("$ROOT", str(ROOT)))
             other = (deck.parent / name).resolve()
             if not other.is_file():
@@ -77,8 +84,8 @@ def write_decks(command: str, folder: Path, cells: list[str]) -> tuple[list[Path
     """The decks that a command writes against a netlist that defines cells."""
     netlist = folder / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
-    header = folder / "header.spice"
-    header.write_text(".param vdd=1.2\n")
+    header = folder / HEADER
+    header.write_text(HEADER_TEXT)
     runs = folder / "run"
     runs.mkdir()
     environment = os.environ | {

@@ -124,6 +124,21 @@ def test_one_offset_through_the_dc_gain():
     assert errors.offset_outputs(errors.ideal(unit_table())) == pytest.approx([0, 0, 0], abs=1e-15)
 
 
+def test_offset_spread_through_the_dc_gains():
+    # Settled, each summing node balances its switched charge:
+    # 3.5 vos1 = 0.5 v1 + v2, 2 vos2 = v3 - v1, 2 vos3 = v3 - v2, so V3
+    # moves by 7/3, 2/3 and 4/3 of the offsets of integrators 1, 2 and 3.
+    params = errors.Parameters(unit_table(), offset_v=(1e-3,) * 3)
+    mean, sigma = errors.offset_spread(params, 1e-3)
+    assert mean[2] == pytest.approx(13e-3 / 3, rel=1e-9)
+    assert sigma[2] == pytest.approx(math.sqrt(49 + 4 + 16) * 1e-3 / 3, rel=1e-9)
+    first = errors.offset_outputs(errors.Parameters(unit_table(), offset_v=(1e-3, 0.0, 0.0)))
+    assert first == pytest.approx([7e-3 / 3] * 3, rel=1e-9)
+    assert errors.offset_spread(params, 0.0)[1] == pytest.approx([0, 0, 0], abs=1e-15)
+    with pytest.raises(errors.ModelError, match="sigma"):
+        errors.offset_spread(params, math.nan)
+
+
 def test_gain_error_shares_sum_to_the_total(design):
     params = errors.Parameters(design, gain=(2000.0,) * 3, summing_pf=(0.3,) * 3)
     shares = errors.error_shares(design, params, 100e3)
@@ -194,3 +209,43 @@ def test_tone_amplitude_over_part_of_a_cycle():
     times = np.arange(2e-6, 16e-6, 250e-9)
     values = 0.05 * np.sin(2 * np.pi * 100e3 * times + 0.7) + 3e-3
     assert model_post.tone_amplitude(times, values) == pytest.approx(0.05, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# OTA offset runs of the model bench
+# ----------------------------------------------------------------------------
+
+import model_bench  # noqa: E402
+
+HEADER = """\
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerCAP.lib cap_wcs
+.option seed=1 reltol=1e-4
+.temp -20
+"""
+
+
+def test_mismatch_header_draws_low_voltage_mos_at_seed():
+    drawn = model_bench.mismatch_header(HEADER, 7).splitlines()
+    assert drawn[0] == ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch"
+    assert drawn[1:3] == HEADER.splitlines()[1:3]
+    assert drawn[3] == ".option seed=7 reltol=1e-4"
+
+
+def test_mismatch_header_needs_its_library_and_seed():
+    with pytest.raises(model_post.measure.MeasureError, match="0 low-voltage MOS libraries"):
+        model_bench.mismatch_header(HEADER.replace("cornerMOSlv", "cornerMOS"), 7)
+    with pytest.raises(model_post.measure.MeasureError, match="0 seed options"):
+        model_bench.mismatch_header(HEADER.replace(".option seed=1 ", ".option "), 7)
+
+
+def test_loop_offset_referred_to_the_input(tmp_path):
+    (tmp_path / "run.log").write_text("Note: op\nota_out_diff = 1.000000e-03\n")
+    assert model_post.loop_offset_v(tmp_path, 1000.0) == pytest.approx(1.001e-3, rel=1e-12)
+    assert model_post.loop_offset_v(tmp_path, 1e9) == pytest.approx(1e-3, rel=1e-8)
+    with pytest.raises(model_post.measure.MeasureError, match="gain"):
+        model_post.loop_offset_v(tmp_path, 0.5)
+    (tmp_path / "run.log").write_text("Note: op\n")
+    with pytest.raises(model_post.measure.MeasureError, match="does not print"):
+        model_post.loop_offset_v(tmp_path, 999.0)
