@@ -750,9 +750,11 @@ difference. Each integrator then needs two cycles, so a full test is six
 cycles of about 20 us each.
 
 The half-difference must lie within 3 % of the prediction or 5 mV,
-whichever is larger. The prediction is proportional to half the
-difference of vrefp minus vrefn between the two passes, as given in the
-following table.
+whichever is larger. The prediction is the error model's held level from
+the capacitors of the netlist, which is proportional to half the
+difference of vrefp minus vrefn between the two passes. The ideal levels
+of the ratio table are given in the following table; the drawn capacitors
+move them by at most 0.02 mV at 0.4 V.
 
 .. list-table::
    :header-rows: 1
@@ -774,10 +776,11 @@ following table.
      - 201.85
      - 6.06
 
-On five mismatch seeds at tt the worst half-difference error was 0.27 mV,
-or 0.044 of the allowance, against 2.50 mV for a single pass (Two-pass
-test mode, section 3). That run was made on the schematics of an earlier
-commit and has not been repeated with integrator 1 extracted.
+On five mismatch seeds at tt, with integrator 1 and the drawn cells
+extracted, the worst half-difference error against the model was 0.47 mV,
+or 0.077 of the allowance, against 3.10 mV, or 0.51 of the allowance, for
+a single pass (``make twopass`` on the sources of commit 99c3e63; Two-pass
+test mode, section 3).
 
 5 Layout
 --------
@@ -833,13 +836,10 @@ notes, note 1.10), and the amplifier still has 61.5 dB of gain at the
 range ends there, over its 60 dB budget (Crossings of the ranges,
 section 1).
 
-Three parts of the error model and its checks are not complete. The
-model's offset term takes only the systematic offset of the amplifier's
-operating point, not a mismatch run of ota_fc. The two-pass procedure of
-section 4 is still judged against the ideal held levels. The response
-bench reads the output at the end-of-phase edge, which the model bench
-found to add about 0.06 dB through the switches' kick, so the passband
-figures of section 3.2 may carry that bias.
+One read point is not yet checked. The response bench reads the output at
+the end-of-phase edge, which the model bench found to add about 0.06 dB
+through the switches' kick, so the passband figures of section 3.2 may
+carry that bias.
 
 Integrators 2 and 3, the bias generator, the clock generator, the test
 multiplexer and the sequencer are not drawn.

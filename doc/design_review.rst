@@ -71,9 +71,10 @@ built yet, the item stands in ``signoff/pending``.
      - medium
      - The production procedure runs the sequence twice with vrefp and
        vrefn swapped and judges half the difference.
-     - ``make twopass`` (five seeds at tt, both vref polarities), recorded
-       in ``doc/twopass.rst``: half the difference is within 0.044 of the
-       allowance against 0.413 for a single pass.
+     - ``make twopass`` (five seeds at tt, both vref polarities), each
+       pass and half the difference judged against the error model's
+       prediction from the simulated netlist, recorded in Two-pass test
+       mode, section 3.
    * - 6
      - Sampling capacitors of 0.5 pF put the in-band noise over budget.
      - medium
@@ -180,7 +181,8 @@ the model.
      - Whole units of 99.96 fF and one rectangle of the unit's
        perimeter-to-area ratio for each fractional capacitor, written by
        the synthesis script into ``layout/capunits.csv``, from which the
-       schematic and the layout of capbank1 are made.
+       layout script of capbank1 draws; the drawn schematic of capbank1
+       is checked against the same file.
      - ``tests/test_synth.py`` (units against the table, 0.1 % and 0.5 %
        for the feedthrough); integ1 configuration, rows
        ``capbank1_ratio_geometry`` and ``capbank1_feedthrough_geometry`` on
@@ -204,9 +206,9 @@ the model.
      - ``tests/test_command_decks.py``; ``tests/test_benches.py`` keeps the
        loaded branch of integrators 2 and 3 when integ1_top comes from its
        schematic. The testmode bench predicts each held level with the
-       model from its own ``$SIGNOFF_NETLIST`` in its own folder, and the
-       model bench computes its own; rows ``held_level_int1`` to
-       ``held_level_int3``.
+       model from its own ``$SIGNOFF_NETLIST`` in its own folder, as does
+       each sample of ``make twopass``, and the model bench computes its
+       own; rows ``held_level_int1`` to ``held_level_int3``.
    * - 14
      - With a constant level on every input only the weighted sum of the
        branches is seen.

@@ -127,8 +127,13 @@ input capacitance from block runs, kT/C and OTA noise. At tt its gain at
 100 kHz is 0.0112 dB under the ideal LDI response, almost all from the
 OTA's finite gain (-0.0104 dB), and its noise estimate is 75.2 uVrms
 (60.4 from kT/C, 44.8 from the OTAs); `make model` prints its error table.
-The testmode bench judges each held level against the model's prediction
-from its own netlist. The sequencer is checked against a reference model
+Its offset term runs ota_fc in unity feedback on 20 fixed seeds of the
+kit's MOS mismatch section: at tt the amplifier's input offset has a sigma
+of 1.06 mV, which the ladder's DC gain takes to a sigma of 2.6 mV at the
+output, against 2.3 mV from the offset bench's 20 seeds of the whole
+filter (one third of its 3-sigma span). The testmode bench and `make
+twopass` judge each held level against the model's prediction from their
+own netlist. The sequencer is checked against a reference model
 written apart from it (`verif/`), and goes through the stock OpenROAD flow
 with `flow/config.mk` and `flow/constraint.sdc`.
 
