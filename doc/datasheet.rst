@@ -108,7 +108,7 @@ The runs that give the figures are listed in the following table.
      - Command and date
    * - CI ladder
      - ``signoff run signoff/ladder.toml`` in the CI run of ``.ci/run`` on
-       commit bb50714, 2026-12-24
+       commit c80be5b, 2026-12-24
    * - CI integ1
      - ``signoff run signoff/integ1.toml`` in the same CI run
    * - synth
@@ -298,7 +298,7 @@ two points.
 .. figure:: img/response_tt.png
 
    Gain at tt against the ideal LDI response, filter with integrator 1
-   extracted, CI ladder run on commit bb50714 (``make datasheet``).
+   extracted, CI ladder run on commit c80be5b (``make datasheet``).
 
 The output spectrum of the THD run at tt is shown in the following figure.
 It is the spectrum of 160 samples at the ends of phase 1, which hold two
@@ -307,7 +307,7 @@ periods of the 50 kHz tone.
 .. figure:: img/thd_tt.png
 
    Output spectrum at tt, filter with integrator 1 extracted, CI ladder run
-   on commit bb50714 (``make datasheet``).
+   on commit c80be5b (``make datasheet``).
 
 3.3 Amplifier, switches and clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -590,7 +590,14 @@ figures are given in the following table. The noise is an estimate from
 .noise and kT/C, and the ripple is the worst over 40 fixed seeds of the
 kit's cap_cmim mismatch. At tt the model's gain at 100 kHz lies
 0.0112 dB under the ideal LDI response, of which -0.0104 dB comes from the
-amplifier's finite gain and -0.0008 dB from the drawn ratios.
+amplifier's finite gain and -0.0008 dB from the drawn ratios. The offset
+term draws ota_fc from the kit's MOS mismatch sections on 20 fixed seeds
+and runs it in unity feedback; the ladder's DC gain moves V3 by 2.00,
+0.98 and 1.01 times the offsets of integrators 1, 2 and 3, which gives the
+output offset sigma of the table. The offset bench's 20 seeds of the whole
+filter give about 2.3 mV at tt (section 3.2), so the amplifiers' offsets
+alone explain the output offset within the spread of a sigma taken from
+20 samples (about 16 %).
 
 .. list-table::
    :header-rows: 1
@@ -625,6 +632,22 @@ amplifier's finite gain and -0.0008 dB from the drawn ratios.
      - 0.1010
      - at most 0.2
      - dB
+     - model
+     - CI ladder
+   * - amplifier input offset, sigma over 20 mismatch seeds
+     - 1.047
+     - 1.062
+     - 1.064
+     - none
+     - mV
+     - ota_fc in unity feedback, extracted
+     - CI ladder
+   * - output offset sigma from the amplifiers' offsets (estimate)
+     - 2.56
+     - 2.60
+     - 2.61
+     - none
+     - mV
      - model
      - CI ladder
 
@@ -736,7 +759,7 @@ stop, and the lower panel the phases.
 .. figure:: img/testmode_tt.png
 
    Test cycles at tt, filter with integrator 1 extracted, CI ladder run on
-   commit bb50714 (``make datasheet``).
+   commit c80be5b (``make datasheet``).
 
 4.2 Two-pass read
 ~~~~~~~~~~~~~~~~~

@@ -193,8 +193,8 @@ the model.
      - Every run is budgeted; integ1 runs beside the ladder; the test mode
        runs its three cycles side by side; the offset is read 5 us after
        the ramp; the extracted transistors have their fingers merged. The
-       whole run took 39.1 minutes, and no single run used over 14.3
-       minutes of CPU.
+       whole run on commit c80be5b took 43.0 minutes, and of the runs
+       that print their CPU time none used over 13.2 minutes.
      - The README records the time of ``.ci/run`` and the CPU-minutes of
        each configuration.
    * - 13

@@ -56,7 +56,7 @@ The ports of the IP are given in the following table.
 The rows of the specification and of this project are given in the
 following table with their worst corner. Unless the table says otherwise,
 every figure comes from one whole run of `.ci/run` in a clean clone of
-commit bb50714 on 2026-12-24 (`signoff run signoff/ladder.toml` and
+commit c80be5b on 2026-12-24 (`signoff run signoff/ladder.toml` and
 `signoff run signoff/integ1.toml`, corners tt, ss_cold and ff_hot). In that
 run integrator 1 is its extracted layout, and ota_fc, cmfb_sc, sw_tg and
 sw_n are extracted in integrators 2 and 3 as well, capacitance only, with
@@ -128,12 +128,16 @@ input capacitance from block runs, kT/C and OTA noise. At tt its gain at
 OTA's finite gain (-0.0104 dB), and its noise estimate is 75.2 uVrms
 (60.4 from kT/C, 44.8 from the OTAs); `make model` prints its error table.
 Its offset term runs ota_fc in unity feedback on 20 fixed seeds of the
-kit's MOS mismatch section: at tt the amplifier's input offset has a sigma
-of 1.06 mV, which the ladder's DC gain takes to a sigma of 2.6 mV at the
-output, against 2.3 mV from the offset bench's 20 seeds of the whole
-filter (one third of its 3-sigma span). The testmode bench and `make
-twopass` judge each held level against the model's prediction from their
-own netlist. The sequencer is checked against a reference model
+kit's MOS mismatch sections (`cornerMOSlv.lib`): over the three corners
+the amplifier's input offset has a sigma of 1.05 to 1.06 mV, which the
+ladder's DC gain takes to a sigma of 2.56 to 2.61 mV at the output (model
+bench, same CI run), against 2.3 mV from the offset bench's 20 seeds of
+the whole filter at tt (one third of its 3-sigma span). The testmode bench and `make twopass` judge each held level
+against the model's prediction from their own netlist. `make twopass`
+(five mismatch seeds at tt with integrator 1 extracted, on the sources of
+commit 99c3e63) puts the worst half-difference of the two vref polarities
+at 0.077 of its allowance, against 0.51 for a single pass (Two-pass test
+mode, section 3). The sequencer is checked against a reference model
 written apart from it (`verif/`), and goes through the stock OpenROAD flow
 with `flow/config.mk` and `flow/constraint.sdc`.
 
@@ -158,11 +162,14 @@ the following table.
 
 ![integrator 1 as drawn](doc/img/integ1_top.png)
 
-The whole `.ci/run` took 40.9 minutes on 8 cores. `signoff/ladder.toml`
-used 224 CPU-minutes in 40.2 minutes, and `signoff/integ1.toml`, run beside
-it, 32.4 minutes of wall time and 42 CPU-minutes. The slowest single run
-of either used 12.6 minutes of CPU (thd at tt). Both configurations end
-SIGNOFF PASS.
+The whole `.ci/run` on commit c80be5b took 43.0 minutes on 8 cores.
+`signoff/ladder.toml` used 240 CPU-minutes in 42.3 minutes, and
+`signoff/integ1.toml`, run beside it, 35.2 minutes of wall time and 47
+CPU-minutes. Of the runs that print their CPU time, the slowest used 13.2
+minutes (thd at tt). Both configurations end SIGNOFF PASS. The clone sat
+where no `../shared/lock` is, so signoff's lock check had nothing to
+compare there; `signoff lock`, run in the working copy on the same commit,
+ends LOCK PASS (both locked limit files unchanged).
 
 Every part of the specification that is not built yet, and every budget
 still missed, is listed in `signoff/pending`, which CI prints. Four planted
