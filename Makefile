@@ -2,7 +2,8 @@
 # Makefile  -  builds netlists and logic, runs tests and sign-off
 # ============================================================================
 
-PYTHON   ?= python3
+PYTHON     ?= python3
+PYTHON_EXE ?= $(error PYTHON_EXE must name a python with the klayout module)
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 
@@ -130,6 +131,8 @@ build/logic/seq_quick_tb.vvp: rtl/seq.sv tests/cases/seq_quick_tb.sv
 	iverilog -g2012 -o $@ $^
 
 filter: all
+	@echo "filter: the response bench at tt, a 32 us transient of the whole ladder"
+	@echo "filter: about 8 minutes of one core; the figures print when it ends"
 	signoff sim signoff/ladder.toml response --corner tt
 
 signoff: all

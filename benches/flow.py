@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -14,11 +15,14 @@ from post_common import ROOT, main
 import measure
 
 CONFIG   = ROOT / "flow" / "config.mk"
+SLACK    = ROOT / "flow" / "slack.tcl"
+CORNERS  = ("slow", "fast")
 PLATFORM = "ihp-sg13g2"
 DESIGN   = "seq"
 VARIANT  = "base"
 
 DERATE_LINE = re.compile(r"^\s*set_timing_derate\s+-(early|late)\s+([0-9.]+)\s*$", re.M)
+SLACK_LINE  = re.compile(r"^corner_slack\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 def flow_home() -> Path:
@@ -48,18 +52,28 @@ def metric(metrics: dict, key: str, source: Path) -> float:
 # Flow
 # ----------------------------------------------------------------------------
 
-def run_flow(work: Path) -> None:
+def flow_make(work: Path, log: Path, *targets: str) -> None:
     # A parent make's flags (-n, -k, a job server) must not reach the flow.
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     work.mkdir(parents=True, exist_ok=True)
-    log = work / "flow.log"
     with log.open("w") as stream:
         command = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}",
-                   f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}"]
+                   f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}", *targets]
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         raise measure.MeasureError(f"the flow stopped with code {result.returncode}, see {log}")
+
+
+def run_flow(work: Path) -> None:
+    flow_make(work, work / "flow.log")
+
+
+def corner_slacks(work: Path) -> str:
+    """The slack script's output, run on the finished block."""
+    log = work / "slack.log"
+    flow_make(work, log, "run", f"RUN_SCRIPT={SLACK}")
+    return log.read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -73,11 +87,24 @@ def route_violations(logs: Path, reports: Path) -> float:
     return metric(read_json(path), "detailedroute__route__drc_errors", path)
 
 
-def slacks(logs: Path) -> tuple[float, float]:
-    path = logs / "6_report.json"
-    metrics = read_json(path)
-    return (metric(metrics, "finish__timing__setup__ws", path),
-            metric(metrics, "finish__timing__hold__ws", path))
+def slacks(text: str) -> dict[str, float]:
+    """Worst setup and hold slack in ns at each corner; both corners must be there."""
+    found = {}
+    for name, setup, hold in SLACK_LINE.findall(text):
+        try:
+            found[name] = (1e9 * float(setup), 1e9 * float(hold))
+        except ValueError as error:
+            raise measure.MeasureError(f"unreadable slack of corner {name}") from error
+        if not all(map(math.isfinite, found[name])):
+            raise measure.MeasureError(f"slack of corner {name} is not a number")
+    values = {}
+    for name in CORNERS:
+        if name not in found:
+            raise measure.MeasureError(f"no slack for the {name} corner")
+        values[f"setup_slack_{name}_ns"], values[f"hold_slack_{name}_ns"] = found[name]
+    values["setup_slack_ns"] = min(values[f"setup_slack_{name}_ns"] for name in CORNERS)
+    values["hold_slack_ns"] = min(values[f"hold_slack_{name}_ns"] for name in CORNERS)
+    return values
 
 
 def derate_pct(results: Path) -> float:
@@ -103,7 +130,7 @@ def figures(folder: Path) -> dict:
     results = work / "results" / PLATFORM / DESIGN / VARIANT
 
     values = {"route_violations": route_violations(logs, reports)}
-    values["setup_slack_ns"], values["hold_slack_ns"] = slacks(logs)
+    values.update(slacks(corner_slacks(work)))
     values["derate_pct"] = derate_pct(results)
 
     # self-checking bench on the synthesized netlist
@@ -113,6 +140,12 @@ def figures(folder: Path) -> dict:
     for case in logic.misses(text):
         print(f"missed on gates: {case}", file=sys.stderr)
     values["gates_failures"] = logic.count(text, "failures", "seq_tb on gates")
+
+    # reset from unknown on the synthesized netlist, where no default branch
+    # of the RTL can hide a register left out of the reset
+    text = logic.icarus([*logic.cell_models(), netlist, logic.RESET_BENCH],
+                        folder / "gates_reset", "seq_reset_tb_gates")
+    values["gates_unknown_outputs"] = logic.count(text, "unknown_outputs", "seq_reset_tb on gates")
     return values
 
 

@@ -1,10 +1,12 @@
 * ============================================================================
 * idle.sp  -  sequencer controls at rest, test mode off
 * ============================================================================
+* Each control reaches the ladder through the kit's buffer, as the
+* sequencer's outputs do in the test-mode bench.
 
-vrst  rst_int vss 0
-vstep step_en vss 0
-vhold hold    vss 0
-vmux  mux_en  vss 0
-vms0  msel0   vss 0
-vms1  msel1   vss 0
+xbuffer_rst_int rst_int vss vdd vss sg13g2_buf_1
+xbuffer_step_en step_en vss vdd vss sg13g2_buf_1
+xbuffer_hold    hold    vss vdd vss sg13g2_buf_1
+xbuffer_mux_en  mux_en  vss vdd vss sg13g2_buf_1
+xbuffer_msel1   msel1   vss vdd vss sg13g2_buf_1
+xbuffer_msel0   msel0   vss vdd vss sg13g2_buf_1

@@ -70,7 +70,10 @@ xmux  vss vss vss v1p v1n vcm vcm vcm vcm vcm atp atn vdd vss   testmux
 catp  atp   vss   10p
 catn  atn   vss   10p
 
-.options method=gear reltol=1e-4 num_threads=1
+* At tt, reltol 1e-3 moved every branch's error by at most 0.0016 % against
+* 1e-4 (worst branch 0.0359 % against 0.0343 %) and took 233 s of CPU
+* against 436 s, so the row still resolves 0.05 %.
+.options method=gear reltol=1e-3 num_threads=1
 .save v(p1e) v(p2e) v(v1p) v(v1n) v(inp) v(inn) v(v2p) v(v2n) v(v3p) v(v3n)
 + v(vrefp) v(vrefn) v(step)
 .control

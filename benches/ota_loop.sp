@@ -3,8 +3,13 @@
 * ============================================================================
 * Copy 1 carries the integrating-phase load (phase 1), copy 2 the hold-phase
 * load (phase 2). Both copies share one bias_casc, as the three integrators do.
+* Copy 3 runs clocked, with a bias_casc of its own, to find the output
+* common mode that the switched loop settles to at the corner; the servo of
+* copies 1 and 2 then holds that level rather than vcm itself.
 
 .options num_threads=1
+
+.include $ROOT/spice/branch_sw.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -16,7 +21,7 @@ vdd_bias  vdd_b   0  {vdd}
 vdd_bench vdd     0  {vdd}
 
 iref      vdd     iref  10u
-rref      vdd     iref  1meg
+rref      iref    0     100meg
 
 vcm_src   vcm_s   0     {vdd/2}
 rcm       vcm_s   vcm   200
@@ -44,8 +49,8 @@ rp2b_2    low     p2b_2 50
 * 1 Gohm return turned the input pair's gate leakage into 11 mV of offset on
 * each gate and up to 21 uV of differential error at the range ends, and the
 * operating points there no longer converged reliably. cmc returns through
-* 1 Gohm to a servo that places it where the clocked CMFB settles (output
-* common mode at vcm); the gain of 100 makes the leakage at cmc through
+* 1 Gohm to a servo that places it where the clocked CMFB settles (the
+* output common mode that copy 3 reaches, vcmt); the gain of 100 makes the leakage at cmc through
 * 1 Gohm negligible. vdiff offsets the inputs only for the range search.
 
 vdiff     vd      0     0
@@ -58,9 +63,10 @@ einn2     vgn2_s  vcmi  vd 0 -0.5
 lgp2      vgp2_s  vgp2  1e12
 lgn2      vgn2_s  vgn2  1e12
 
-ecmc1     cmc1_s  0  vol='v(vbn) + 100*((v(outp1)+v(outn1))/2 - v(vcm))'
+vshift    vcmt    vcm   0
+ecmc1     cmc1_s  0  vol='v(vbn) + 100*((v(outp1)+v(outn1))/2 - v(vcmt))'
 rcmc1     cmc1_s  cmc1  1g
-ecmc2     cmc2_s  0  vol='v(vbn) + 100*((v(outp2)+v(outn2))/2 - v(vcm))'
+ecmc2     cmc2_s  0  vol='v(vbn) + 100*((v(outp2)+v(outn2))/2 - v(vcmt))'
 rcmc2     cmc2_s  cmc2  1g
 
 * Node sets at the levels the clocked loop settles to, so that Newton starts
@@ -125,9 +131,77 @@ cpan2  vgn2  0  0.3p
 xlp2   outp2  0  cap_cmim w=31.57u l=31.57u m=1
 xln2   outn2  0  cap_cmim w=31.57u l=31.57u m=1
 
+* ----------------------------------------------------------------------------
+* Copy 3, clocked common-mode loop
+* ----------------------------------------------------------------------------
+* The amplifier runs with its CMFB clocked and two sampling branches on each
+* output, one sampling in each phase as the next stages and the termination
+* do, so that their switches' charge and the CMFB's set the output common
+* mode as in the ladder. The differential loop is closed by an ideal unity
+* feedback so that clock feedthrough cannot rail the outputs; the inputs'
+* common mode stays at vcmi. Phase 2 is high at the start, so every
+* capacitor node has a DC path in the operating point.
+
+vdd_ota3  vdd_o3  0  {vdd}
+vdd_bias3 vdd_b3  0  {vdd}
+iref3     vdd_b3  iref3 10u
+rref3     iref3   0     100meg
+xbias3 iref3 vbp3 vbpc3 vbnc3 vbn3 vcmi3 vdd_b3 0 bias_casc
+
+vcm3_src  vcm3_s  0  {vdd/2}
+rcm3      vcm3_s  vcm3  200
+
+* early phases fall 2.5 ns ahead of their phases
+vq1    q1   0  pulse(0 {vdd} 10n 1n 1n 112n 250n)
+vq1b   q1b  0  pulse({vdd} 0 10n 1n 1n 112n 250n)
+vq1e   q1e  0  pulse(0 {vdd} 10n 1n 1n 109.5n 250n)
+vq2    q2   0  pulse({vdd} 0 3n 1n 1n 136n 250n)
+vq2b   q2b  0  pulse(0 {vdd} 3n 1n 1n 136n 250n)
+vq2e   q2e  0  pulse({vdd} 0 0.5n 1n 1n 141n 250n)
+
+egp3   vgp3  vcmi3  vol='0.5*(v(outn3)-v(outp3))'
+egn3   vgn3  vcmi3  vol='0.5*(v(outp3)-v(outn3))'
+
+xota3  vgp3 vgn3 outp3 outn3 cmc3 vbp3 vbpc3 vbnc3 vbn3 vdd_o3 0 ota_fc
+xcmfb3 outp3 outn3 cmc3 vcm3 vbn3 q1 q1b q2 q2b vdd_o3 0 cmfb_sc
+
+* sampling branches of 1 pF, into ideal virtual grounds at vcmi
+xsap3  outp3 bap3 tap3 vcmi3 vcm3 vcmi3 q2 q2b q1 q1b q1e q2e vdd_o3 0 branch_sw
+xsan3  outn3 ban3 tan3 vcmi3 vcm3 vcmi3 q2 q2b q1 q1b q1e q2e vdd_o3 0 branch_sw
+xcap3  tap3  bap3 cap_cmim w=25.77u l=25.77u m=1
+xcan3  tan3  ban3 cap_cmim w=25.77u l=25.77u m=1
+xsbp3  outp3 bbp3 tbp3 vcmi3 vcm3 vcmi3 q1 q1b q2 q2b q2e q1e vdd_o3 0 branch_sw
+xsbn3  outn3 bbn3 tbn3 vcmi3 vcm3 vcmi3 q1 q1b q2 q2b q2e q1e vdd_o3 0 branch_sw
+xcbp3  tbp3  bbp3 cap_cmim w=25.77u l=25.77u m=1
+xcbn3  tbn3  bbn3 cap_cmim w=25.77u l=25.77u m=1
+
+xlp3   outp3  0  cap_cmim w=31.57u l=31.57u m=1
+xln3   outn3  0  cap_cmim w=31.57u l=31.57u m=1
+
 .control
 set num_threads=1
 set noaskquit
+
+* ----------------------------------------------------------------------------
+* Output common mode of the clocked loop
+* ----------------------------------------------------------------------------
+* The chokes become 1 nH wires for every transient (see the operating-point
+* check below). The common mode is averaged over the last 2 us, 8
+* periods, after 4 us in which the CMFB has halved its error 16 times.
+
+foreach choke lgp1 lgn1 lgp2 lgn2
+  alter $choke = 1e-9
+end
+tran 1n 6u 0 1n
+meas tran cmp_clocked avg v(outp3) from=4u to=6u
+meas tran cmn_clocked avg v(outn3) from=4u to=6u
+let cm_shift = (cmp_clocked + cmn_clocked)/2 - v(vcm3)[length(time) - 1]
+wrdata ota_loop_cm.txt (v(outp3)+v(outn3))/2 v(vcm3)
+echo "raw cm_shift $&cm_shift"
+alter vshift dc = $&cm_shift
+foreach choke lgp1 lgn1 lgp2 lgn2
+  alter $choke = 1e12
+end
 
 * ----------------------------------------------------------------------------
 * Operating point and supply
@@ -135,7 +209,7 @@ set noaskquit
 
 op
 let ota_current_ua  = -i(vdd_ota1)*1e6
-let bias_current_ua = (-i(vdd_bias) + 10u + (v(vdd)-v(iref))/1meg)*1e6
+let bias_current_ua = (-i(vdd_bias) + 10u - v(iref)/100meg)*1e6
 let vcmi_v          = v(vcmi)
 let outcm_err_mv    = ((v(outp1)+v(outn1))/2 - v(vcm))*1000
 let tail_sd_v       = v(vdd_o1) - v(xota1.tail)
@@ -144,17 +218,11 @@ echo "bias_current_ua = $&bias_current_ua"
 echo "vcmi_v = $&vcmi_v"
 echo "outcm_err_mv = $&outcm_err_mv"
 echo "tail_sd_v = $&tail_sd_v"
-let op_nodes = vector(9)
-let op_nodes[0] = v(outp1)
-let op_nodes[1] = v(outn1)
-let op_nodes[2] = v(vgp1)
-let op_nodes[3] = v(vgn1)
-let op_nodes[4] = v(cmc1)
-let op_nodes[5] = v(outp2)
-let op_nodes[6] = v(outn2)
-let op_nodes[7] = v(cmc2)
-let op_nodes[8] = v(xota1.tail)
-set op_plot = $curplot
+set op_nodes = ( outp1 outn1 vgp1 vgn1 cmc1 outp2 outn2 cmc2 xota1.tail )
+foreach node $op_nodes
+  let level = v($node)
+  echo "raw op $node $&level"
+end
 
 * ----------------------------------------------------------------------------
 * Differential loop, Tian double injection
@@ -190,61 +258,20 @@ let tv2  = {$dmv}.tv2
 let tdm1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
 let tdm2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
 let aol1 = tdm1/{$dmv}.beta1
+wrdata ota_loop_dm.txt tdm1 tdm2 aol1
 alter @izp1[acmag] = 0
 alter @izn1[acmag] = 0
 alter @izp2[acmag] = 0
 alter @izn2[acmag] = 0
 
-* unity crossing, margin and 1 kHz gain of each
-let lf = log10(real(frequency))
-let n  = length(lf)
-let k1k = 0
-let k = 0
-while k < n
-  if lf[k] <= 3
-    let k1k = k
-  end
-  let k = k + 1
-end
-foreach t tdm1 tdm2 aol1
-  let mag = db({$t})
-  let ph  = cph({$t})*180/pi
-  let idx = 0
-  let k = 1
-  while k < n
-    if idx = 0 & mag[k-1] >= 0 & mag[k] < 0
-      let idx = k
-    end
-    let k = k + 1
-  end
-  if idx > 0
-    let frac = mag[idx-1]/(mag[idx-1] - mag[idx])
-    let fx_{$t} = 10^(lf[idx-1] + frac*(lf[idx] - lf[idx-1]))
-    let pm_{$t} = 180 + ph[idx-1] + frac*(ph[idx] - ph[idx-1])
-  else
-    let fx_{$t} = -1
-    let pm_{$t} = -1e3
-  end
-  let g1k_{$t} = mag[k1k]
-end
-let a_lin = 10^(g1k_aol1/20)
+* open-loop gain at the lowest point seeds the range search
+let a_lin = abs(aol1[0])
 set a_lin = "$&a_lin"
-if fx_tdm1 > 0 & fx_tdm2 > 0 & fx_aol1 > 0
-  echo "pm_phase1_deg = $&pm_tdm1"
-  echo "pm_phase2_deg = $&pm_tdm2"
-  echo "crossover_phase1_hz = $&fx_tdm1"
-  echo "crossover_phase2_hz = $&fx_tdm2"
-  echo "ugf_hz = $&fx_aol1"
-  echo "dc_gain_db = $&g1k_aol1"
-else
-  echo "differential loop has no crossover in the sweep"
-end
 
 * ----------------------------------------------------------------------------
 * Common-mode loop, each phase on its own
 * ----------------------------------------------------------------------------
 
-set cm_pm = 1e3
 foreach p 1 2
   alter @vzp{$p}[acmag] = 0.5
   alter @vzn{$p}[acmag] = 0.5
@@ -262,34 +289,7 @@ foreach p 1 2
   let ti  = ic/(1 - ic)
   let tv  = {$cmv}.tv
   let tcm = (tv*ti - 1)/(tv + ti + 2)
-  let mag = db(tcm)
-  let ph  = cph(tcm)*180/pi
-  let lf  = log10(real(frequency))
-  let n   = length(lf)
-  let idx = 0
-  let k = 1
-  while k < n
-    if idx = 0 & mag[k-1] >= 0 & mag[k] < 0
-      let idx = k
-    end
-    let k = k + 1
-  end
-  if idx > 0
-    let frac = mag[idx-1]/(mag[idx-1] - mag[idx])
-    let fcm  = 10^(lf[idx-1] + frac*(lf[idx] - lf[idx-1]))
-    let pmcm = 180 + ph[idx-1] + frac*(ph[idx] - ph[idx-1])
-    echo "cm_pm_phase{$p}_deg = $&pmcm"
-    echo "cm_crossover_phase{$p}_hz = $&fcm"
-    if pmcm < $cm_pm
-      set cm_pm = "$&pmcm"
-    end
-  else
-    echo "common-mode loop of phase $p has no crossover in the sweep"
-    set cm_pm = -1e3
-  end
-end
-if $cm_pm > -1e3
-  echo "cm_pm_deg = $cm_pm"
+  wrdata ota_loop_cm{$p}.txt tcm
 end
 
 * ----------------------------------------------------------------------------
@@ -297,14 +297,14 @@ end
 * ----------------------------------------------------------------------------
 * Secant steps over operating points find the input that puts the
 * differential output at each end of plus and minus 0.36 V, starting from
-* the 1 kHz gain, so every step stays inside the range; a DC sweep through
-* the rails needed the transient fallback to converge. A search stops once
-* the output is within 0.1 mV of its end, so the range end is an input
-* that was solved and not an extrapolation. A 1 kHz AC point at each end
-* then reads the gain.
+* the low-frequency gain, so every step stays inside the range; a DC sweep
+* through the rails needed the transient fallback to converge. A search
+* stops once the output is within 0.1 mV of its end, so the range end is an
+* input that was solved and not an extrapolation. A 1 kHz AC point at each
+* end then gives the gain, and every device of the output stack its Vds and
+* Vdsat, which the post script turns into figures.
 
-set vd_hi = 1
-set vd_lo = 1
+alter @vdiff[acmag] = 1
 foreach end 1 -1
   alter vdiff dc = 0
   op
@@ -313,18 +313,14 @@ foreach end 1 -1
   set xa = 0
   let xb = 0.36*$end/$a_lin
   set xb = "$&xb"
+  set found = 0
   repeat 10
     alter vdiff dc = $xb
     op
     let vb = v(drvp1) - v(drvn1)
     let miss = abs(vb - 0.36*$end)
     if miss < 1e-4
-      echo "range end found at $xb V in, $&vb V out"
-      if $end > 0
-        set vd_hi = "$xb"
-      else
-        set vd_lo = "$xb"
-      end
+      set found = 1
       break
     end
     let xn = $xb + (0.36*$end - vb)*($xb - $xa)/(vb - $va)
@@ -332,43 +328,28 @@ foreach end 1 -1
     set va = "$&vb"
     set xb = "$&xn"
   end
-end
-let vd_hi = $vd_hi
-let vd_lo = $vd_lo
-if abs(vd_hi) < 1.99e-3 & abs(vd_lo) < 1.99e-3
-  set gain_min = 1e3
-  set margin_min = 1e3
-  alter @vdiff[acmag] = 1
-  foreach vd $vd_hi $vd_lo
-    alter vdiff dc = $vd
+  if $found = 0
+    echo "range search does not reach 0.36 V within 0.1 mV"
+  else
     ac lin 1 1e3 1e3
-    let margin = 1e3
+    let out_ac = v(drvp1)-v(drvn1)
+    let in_ac  = v(vgp1)-v(vgn1)
+    let out_re = real(out_ac)
+    let out_im = imag(out_ac)
+    let in_re  = real(in_ac)
+    let in_im  = imag(in_ac)
+    echo "raw end $end $xb $&out_re $&out_im $&in_re $&in_im"
     foreach dev xmsp xmsn xmcp xmcn xmncp xmncn
-      let m = @n.xota1.{$dev}.nsg13_lv_nmos[vds] - @n.xota1.{$dev}.nsg13_lv_nmos[vdss]
-      if m < margin
-        let margin = m
-      end
+      let vds  = @n.xota1.{$dev}.nsg13_lv_nmos[vds]
+      let vdss = @n.xota1.{$dev}.nsg13_lv_nmos[vdss]
+      echo "raw device $end $dev nmos $&vds $&vdss"
     end
     foreach dev xmtp xmtn xmpcp xmpcn
-      let m = abs(@n.xota1.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xota1.{$dev}.nsg13_lv_pmos[vdss])
-      if m < margin
-        let margin = m
-      end
-    end
-    let g = real(db((v(drvp1)-v(drvn1))/(v(vgp1)-v(vgn1))))
-    let margin_mv = margin*1000
-    echo "range end at $vd V in: gain $&g dB, saturation margin $&margin_mv mV"
-    if g < $gain_min
-      set gain_min = "$&g"
-    end
-    if margin_mv < $margin_min
-      set margin_min = "$&margin_mv"
+      let vds  = @n.xota1.{$dev}.nsg13_lv_pmos[vds]
+      let vdss = @n.xota1.{$dev}.nsg13_lv_pmos[vdss]
+      echo "raw device $end $dev pmos $&vds $&vdss"
     end
   end
-  echo "gain_min_db = $gain_min"
-  echo "sat_margin_min_mv = $margin_min"
-else
-  echo "range search does not reach 0.36 V within 0.1 mV"
 end
 
 * ----------------------------------------------------------------------------
@@ -388,19 +369,11 @@ foreach choke lgp1 lgn1 lgp2 lgn2
   alter $choke = 1e-9
 end
 tran 10n 20u
-let tran_nodes = vector(9)
 let last = length(time) - 1
-let tran_nodes[0] = v(outp1)[last]
-let tran_nodes[1] = v(outn1)[last]
-let tran_nodes[2] = v(vgp1)[last]
-let tran_nodes[3] = v(vgn1)[last]
-let tran_nodes[4] = v(cmc1)[last]
-let tran_nodes[5] = v(outp2)[last]
-let tran_nodes[6] = v(outn2)[last]
-let tran_nodes[7] = v(cmc2)[last]
-let tran_nodes[8] = v(xota1.tail)[last]
-let op_tran_diff_mv = 1000*vecmax(abs(tran_nodes - {$op_plot}.op_nodes))
-echo "op_tran_diff_mv = $&op_tran_diff_mv"
+foreach node $op_nodes
+  let level = v($node)[last]
+  echo "raw tran $node $&level"
+end
 
 .endc
 

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -34,16 +36,41 @@ def cpu_seconds(folder: Path) -> float:
     return times[-1]
 
 
-def phase1_samples(folder: Path, name: str, vectors: int, start: float, count: int) -> list:
-    """Each waveform of a wrdata file, read at count ends of phase 1 from start on.
+READ_LEAD = 3e-9
 
-    The file holds vectors columns: the waveforms first, the phase 1 line last.
+
+def _edges(time, line, rising):
+    level = 0.5 * (line.max() + line.min())
+    return measure.crossings(time, line, level, rising=rising)
+
+
+def output_reads(folder: Path, name: str, waves: int, start: float, count: int) -> tuple[list, list]:
+    """Each waveform read where integrators 1 and 3 hold valid outputs.
+
+    The wrdata file holds the waveforms, then the early phase 1 line, then
+    the phase 2 line. The first reads come 3 ns before each of count falls
+    of the early phase 1 from start on, ahead of the kick that the opening
+    top-plate switches give. The second come in the middle of the phase 2
+    that follows each, where a later stage may sample the held output.
     """
-    data = measure.read_wrdata(folder / name, vectors)
-    time, phase1 = data[:, 0], data[:, -1]
-    level = 0.5 * (phase1.max() + phase1.min())
-    ends = measure.window(measure.crossings(time, phase1, level, rising=False), start, count)
-    return [measure.sample(time, data[:, column], ends) for column in range(1, vectors)]
+    data = measure.read_wrdata(folder / name, waves + 2)
+    time, early1, phase2 = data[:, 0], data[:, waves + 1], data[:, waves + 2]
+    ends = measure.window(_edges(time, early1, rising=False), start, count)
+    rises, falls = _edges(time, phase2, rising=True), _edges(time, phase2, rising=False)
+    middles = []
+    for end in ends:
+        rise = rises[rises > end]
+        if not len(rise):
+            raise measure.MeasureError("no phase 2 after the last read")
+        fall = falls[falls > rise[0]]
+        if not len(fall):
+            raise measure.MeasureError("phase 2 does not end after the last read")
+        middles.append(0.5 * (rise[0] + fall[0]))
+    edge_reads = [measure.sample(time, data[:, column], ends - READ_LEAD)
+                  for column in range(1, waves + 1)]
+    middle_reads = [measure.sample(time, data[:, column], np.array(middles))
+                    for column in range(1, waves + 1)]
+    return edge_reads, middle_reads
 
 
 # ----------------------------------------------------------------------------

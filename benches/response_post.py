@@ -6,18 +6,22 @@ import sys
 
 import numpy as np
 
-from post_common import main, measure, cpu_seconds, phase1_samples
+from post_common import main, measure, cpu_seconds, output_reads
 from model import ldi
 
 START    = 22e-6
 SAMPLES  = 40
 CYCLES   = {"100k": 1, "600k": 6}
-SIM_US   = 32.0
+SIM_US   = 32.25
 
 
 def figures(folder):
-    out, source = phase1_samples(folder, "response.txt", 3, START, SAMPLES)
-    return response_figures(out, source, cpu_seconds(folder))
+    (out, source), (held, held_source) = output_reads(folder, "response.txt", 2, START, SAMPLES)
+    result = response_figures(out, source, cpu_seconds(folder))
+    held_figures = response_figures(held, held_source, 0.0)
+    result["gain_100k_phase2_db"] = held_figures["gain_100k_db"]
+    result["gain_err_100k_phase2_db"] = held_figures["gain_err_100k_db"]
+    return result
 
 
 def response_figures(out, source, cpu):

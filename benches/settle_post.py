@@ -16,7 +16,7 @@ BEFORE_EDGE = 3e-9
 
 
 def branch_error_pct(data):
-    """Worst residual when the top plate opens, in percent of the full swing.
+    """Worst residual 3 ns before the top plate opens, in percent of the full swing.
 
     Settled, the differential voltage across the capacitors is 0 at the end
     of phase 1 (both plates at vcmi and vcm) and minus the swing at the end of
@@ -30,7 +30,7 @@ def branch_error_pct(data):
         ends = ends[ends >= FROM]
         if len(ends) < 4:
             raise measure.MeasureError("too few phases after the bias settled")
-        errors.append(np.abs(measure.sample(time, across, ends) - settled).max())
+        errors.append(np.abs(measure.sample(time, across, ends - BEFORE_EDGE) - settled).max())
     return 100.0 * max(errors) / SWING
 
 

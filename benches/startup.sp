@@ -11,8 +11,9 @@
 
 .param cmc_share = 0
 
-vip   inp  vcm   0
-vin   inn  vcm   0
+* inputs at the common mode through 500 ohm
+rip   vcms inp  500
+rin   vcms inn  500
 
 .ic v(xl.xi1.cm)={cmc_share * vdd} v(xl.cm2)={cmc_share * vdd} v(xl.cm3)={cmc_share * vdd}
 

@@ -2,8 +2,9 @@
 * ============================================================================
 * thd.sp  -  distortion of a 0.6 Vppd tone at 50 kHz
 * ============================================================================
-* The tone starts at the end of the supply ramp; after 10 us of settling two
-* coherent periods (160 clock-rate samples) are read at the end of phase 1.
+* The tone starts at the end of the supply ramp. After 10 us of settling two
+* coherent periods (160 clock-rate samples) are read 3 ns before each fall
+* of the early phase 1.
 
 .include $ROOT/spice/levels.sp
 .include $ROOT/benches/fixture.sp
@@ -21,10 +22,10 @@ rin   ins  inn   500
 
 * reltol 1e-3 halves the run time; at tt and 1e-4 the figure was -83.5 dBc.
 .options method=gear reltol=1e-3 num_threads=1
-.save v(outp) v(outn) v(ips) v(ins) v(xl.p1)
+.save v(outp) v(outn) v(ips) v(ins) v(xl.p1e) v(xl.p2)
 .control
-tran 5n 52u 0 5n uic
-wrdata thd.txt v(outp)-v(outn) v(ips)-v(ins) v(xl.p1)
+tran 5n 52.25u 0 5n uic
+wrdata thd.txt v(outp)-v(outn) v(ips)-v(ins) v(xl.p1e) v(xl.p2)
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -4,16 +4,16 @@
 
 import sys
 
-from post_common import main, measure, cpu_seconds, phase1_samples
+from post_common import main, measure, cpu_seconds, output_reads
 
 START   = 12e-6
 SAMPLES = 160
 CYCLES  = 2
-SIM_US  = 52.0
+SIM_US  = 52.25
 
 
 def figures(folder):
-    samples, _ = phase1_samples(folder, "thd.txt", 3, START, SAMPLES)
+    (samples, _), _ = output_reads(folder, "thd.txt", 2, START, SAMPLES)
     return {
         "thd_dbc": measure.thd_dbc(samples, CYCLES),
         "out_vppd": 2.0 * abs(measure.tone(samples, CYCLES)),

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import response_post  # noqa: E402
 import testmode_post  # noqa: E402
 import thd_post  # noqa: E402
-from post_common import phase1_samples  # noqa: E402
+from post_common import output_reads  # noqa: E402
 import measure  # noqa: E402
 from model import ldi  # noqa: E402
 
@@ -44,7 +44,7 @@ def corner_folder(spec: Path, bench: str) -> Path:
 
 def response_gains(folder: Path, f_clock: float) -> dict[float, float]:
     """Measured gain in dB at each tone of the response bench."""
-    out, source = phase1_samples(folder, "response.txt", 3, response_post.START, response_post.SAMPLES)
+    (out, source), _ = output_reads(folder, "response.txt", 2, response_post.START, response_post.SAMPLES)
     gains = {}
     for cycles in response_post.CYCLES.values():
         input_amp = abs(measure.tone(source, cycles))
@@ -57,7 +57,7 @@ def response_gains(folder: Path, f_clock: float) -> dict[float, float]:
 
 def spectrum(folder: Path, f_clock: float) -> tuple[np.ndarray, np.ndarray, float]:
     """Frequency, level in dBc of every bin up to Nyquist, and the THD of the record."""
-    samples, _ = phase1_samples(folder, "thd.txt", 3, thd_post.START, thd_post.SAMPLES)
+    (samples, _), _ = output_reads(folder, "thd.txt", 2, thd_post.START, thd_post.SAMPLES)
     count = len(samples)
     fundamental = abs(measure.tone(samples, thd_post.CYCLES))
     if fundamental == 0.0:

@@ -31,10 +31,6 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 
-# The stock tracks miss the cell grid, which slows the router.
-export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/make_tracks.tcl
-export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
-
 # filler without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import post_common      # noqa: E402
+import offset_post      # noqa: E402
 import response_post    # noqa: E402
 import settle_post      # noqa: E402
 import startup_post     # noqa: E402
@@ -93,17 +94,66 @@ def test_response_needs_input_tone():
         response_post.response_figures(np.ones(40), np.zeros(40), 1.0)
 
 
-def test_response_reads_end_of_phase_one(tmp_path):
-    # the output holds a new value from each phase 1 on; reading at the end
-    # of phase 2 instead would return the next period's value
-    time, phase1, _ = _phases(33e-6, start=2e-6)
-    period_index = np.floor((time - 2e-6) / PERIOD)
+def _early(phase1, time, lead=3e-9):
+    """Early phase 1: phase 1 falling lead earlier."""
+    later = np.interp(time + lead, time, phase1, right=0.0)
+    return np.minimum(phase1, later)
+
+
+def _kicked_output(time, start=2e-6):
+    # the output takes a new value early in each period and holds it; from
+    # the early edge on it carries a 20 % kick, as the opening top-plate
+    # switches give it
+    period_index = np.floor((time - start) / PERIOD)
     value = 0.05 * np.cos(2 * np.pi * 100e3 * period_index * PERIOD)
+    position = (time - start) % PERIOD
+    kick = (position > 116.5e-9) & (position < 125e-9)
+    return np.where(kick, 1.2 * value, value)
+
+
+def test_response_reads_ahead_of_the_kick(tmp_path):
+    time, phase1, phase2 = _phases(33e-6, start=2e-6)
+    out = _kicked_output(time)
     source = 0.1 * np.cos(2 * np.pi * 100e3 * time) + 0.1 * np.cos(2 * np.pi * 600e3 * time)
-    _write(tmp_path / "response.txt", time, value, source, phase1)
+    _write(tmp_path / "response.txt", time, out, source, _early(phase1, time), phase2)
     (tmp_path / "run.log").write_text("cpu_s = 10\n")
     figures = response_post.figures(tmp_path)
     assert figures["gain_100k_db"] == pytest.approx(-6.0206, abs=0.01)
+    assert figures["gain_100k_phase2_db"] == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_output_reads_at_the_edge_and_in_phase_two(tmp_path):
+    time, phase1, phase2 = _phases(4e-6)
+    early1 = _early(phase1, time)
+    # a ramp tells the read instants apart; the sampled early phase falls
+    # at 116.5 ns and phase 2 runs from 130.5 ns to 243.5 ns
+    _write(tmp_path / "reads.txt", time, time * 1e6, early1, phase2)
+    edge, middle = post_common.output_reads(tmp_path, "reads.txt", 1, 1e-6, 4)
+    assert edge[0] * 1e-6 == pytest.approx(1e-6 + np.arange(4) * PERIOD + 113.5e-9, abs=0.2e-9)
+    assert middle[0] * 1e-6 == pytest.approx(1e-6 + np.arange(4) * PERIOD + 187e-9, abs=0.2e-9)
+
+
+def test_output_reads_need_a_following_phase_two(tmp_path):
+    time, phase1, phase2 = _phases(2e-6)
+    phase2[time > 1.7e-6] = 0.0
+    _write(tmp_path / "reads.txt", time, time, _early(phase1, time), phase2)
+    with pytest.raises(measure.MeasureError):
+        post_common.output_reads(tmp_path, "reads.txt", 1, 1e-6, 4)
+
+
+def test_offset_mean_of_reads_ahead_of_the_kick(tmp_path):
+    time, phase1, _ = _phases(7.2e-6)
+    position = time % PERIOD
+    # 2 mV held, with a 5 mV kick from the early edge that a read on the
+    # edge would average in
+    out = np.where((position > 116.5e-9) & (position < 125e-9), 7e-3, 2e-3)
+    _write(tmp_path / "offset.txt", time, out, _early(phase1, time))
+    assert offset_post.figures(tmp_path)["vout_diff_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_offset_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        offset_post.figures(tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -111,10 +161,10 @@ def test_response_reads_end_of_phase_one(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_thd_from_waveform(tmp_path):
-    time, phase1, _ = _phases(53e-6, step=2e-9)
+    time, phase1, phase2 = _phases(53e-6, step=2e-9)
     tone = 2 * np.pi * 50e3 * time
     out = 0.3 * np.sin(tone) + 0.003 * np.sin(2 * tone) + 0.0003 * np.sin(3 * tone)
-    _write(tmp_path / "thd.txt", time, out, out, phase1)
+    _write(tmp_path / "thd.txt", time, out, out, _early(phase1, time), phase2)
     (tmp_path / "run.log").write_text("cpu_s = 10\n")
     figures = thd_post.figures(tmp_path)
     assert figures["thd_dbc"] == pytest.approx(10 * np.log10(0.01 ** 2 + 0.001 ** 2), abs=0.05)
@@ -418,17 +468,76 @@ def test_command_levels_missing_netlist(tmp_path):
 import ota_loop_post  # noqa: E402
 
 
-def test_ota_loop_counts_fallbacks(tmp_path):
-    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\nNote: Transient op started\n"
-                                      "Note: Transient op finished successfully\nDoing analysis\n")
-    assert ota_loop_post.fallbacks(tmp_path) == {"op_fallbacks": 1}
-    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\nNote: Dynamic gmin stepping completed\n")
-    assert ota_loop_post.fallbacks(tmp_path) == {"op_fallbacks": 0}
+def test_ota_loop_counts_fallbacks():
+    text = ("Doing analysis at TEMP = 27\nNote: Transient op started\n"
+            "Note: Transient op finished successfully\nDoing analysis\n")
+    assert ota_loop_post.fallbacks(text) == 1
+    assert ota_loop_post.fallbacks("Doing analysis at TEMP = 27\nNote: Dynamic gmin stepping completed\n") == 0
 
 
 def test_ota_loop_empty_log_fails(tmp_path):
-    with pytest.raises(ota_loop_post.measure.MeasureError):
-        ota_loop_post.fallbacks(tmp_path)
-    (tmp_path / "run.log").write_text("")
-    with pytest.raises(ota_loop_post.measure.MeasureError):
-        ota_loop_post.fallbacks(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        ota_loop_post.fallbacks("")
+    with pytest.raises(measure.MeasureError):
+        ota_loop_post.figures(tmp_path)
+
+
+def _range_log(gain_hi=2000.0, gain_lo=1000.0, margins=None):
+    margins = margins or {}
+    lines = []
+    for end, gain in ((1, gain_hi), (-1, gain_lo)):
+        lines.append(f"raw end {end} {0.36 * end / gain} {0.36 * end} 0 {0.36 * end / gain} 0")
+        for device in ota_loop_post.STACK:
+            polarity = "pmos" if device in ("xmtp", "xmtn", "xmpcp", "xmpcn") else "nmos"
+            margin = margins.get((end, device), 0.2)
+            vds, vdsat = (-(0.1 + margin), -0.1) if polarity == "pmos" else (0.1 + margin, 0.1)
+            lines.append(f"raw device {end} {device} {polarity} {vds} {vdsat}")
+    return "\n".join(lines)
+
+
+def test_ota_loop_range_gain_and_margin_known():
+    figures = ota_loop_post.range_figures(ota_loop_post.raw_records(_range_log()))
+    assert figures["gain_hi_db"] == pytest.approx(66.0206, abs=1e-3)
+    assert figures["gain_min_db"] == pytest.approx(60.0, abs=1e-3)
+    assert figures["sat_margin_min_mv"] == pytest.approx(200.0, abs=1e-6)
+
+
+def test_ota_loop_worst_margin_in_both_orders():
+    # a PMOS margin is read from magnitudes; the smaller end wins either way
+    for end in (1, -1):
+        margins = {(end, "xmtp"): 0.04, (-end, "xmncn"): 0.06}
+        figures = ota_loop_post.range_figures(ota_loop_post.raw_records(_range_log(margins=margins)))
+        assert figures["sat_margin_min_mv"] == pytest.approx(40.0, abs=1e-6)
+    figures = ota_loop_post.range_figures(ota_loop_post.raw_records(_range_log(gain_hi=500.0)))
+    assert figures["gain_min_db"] == pytest.approx(20 * np.log10(500.0), abs=1e-6)
+
+
+def test_ota_loop_missing_end_fails():
+    text = "\n".join(line for line in _range_log().splitlines() if not line.startswith("raw end -1"))
+    with pytest.raises(measure.MeasureError):
+        ota_loop_post.range_figures(ota_loop_post.raw_records(text))
+
+
+def test_ota_loop_operating_point_move():
+    op = "\n".join(f"raw op {node} 0.6" for node in ota_loop_post.OP_NODES)
+    tran = "\n".join(f"raw tran {node} {0.6 + (0.002 if node == 'cmc1' else 0.0)}"
+                     for node in ota_loop_post.OP_NODES)
+    assert ota_loop_post.op_move_mv(ota_loop_post.raw_records(op + "\n" + tran)) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        ota_loop_post.op_move_mv(ota_loop_post.raw_records(op))
+
+
+def test_ota_loop_common_mode_shift(tmp_path):
+    time = np.arange(0.0, 6e-6, 1e-9)
+    common = 0.605 + 0.001 * np.sin(2 * np.pi * 4e6 * time)
+    _write(tmp_path / "ota_loop_cm.txt", time, common, np.full_like(time, 0.6))
+    assert ota_loop_post.common_mode_shift(tmp_path, 0.005) == pytest.approx(0.005, abs=2e-6)
+    with pytest.raises(measure.MeasureError):
+        ota_loop_post.common_mode_shift(tmp_path, 0.010)
+    with pytest.raises(measure.MeasureError):
+        ota_loop_post.common_mode_shift(tmp_path, None)
+
+
+def test_ota_loop_unknown_record_fails():
+    with pytest.raises(measure.MeasureError):
+        ota_loop_post.raw_records("raw margin 1 2")

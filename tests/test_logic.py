@@ -75,18 +75,27 @@ def test_derate_missing_fails(tmp_path):
         flow.derate_pct(tmp_path)
 
 
-def test_slack_missing_or_unparsed_fails(tmp_path):
+def test_slack_of_each_corner():
+    text = ("noise\ncorner_slack slow 1.9764875958117045e-7 6.164571075828462e-10\n"
+            "corner_slack fast 1.9888996405370563e-7 9.601838768524829e-11\n")
+    values = flow.slacks(text)
+    assert values["setup_slack_slow_ns"] == pytest.approx(197.6488, abs=1e-3)
+    assert values["hold_slack_fast_ns"] == pytest.approx(0.0960, abs=1e-3)
+    # the worst of the two, whichever corner holds it
+    assert values["setup_slack_ns"] == pytest.approx(197.6488, abs=1e-3)
+    assert values["hold_slack_ns"] == pytest.approx(0.0960, abs=1e-3)
+    swapped = text.replace("slow", "other").replace("fast", "slow").replace("other", "fast")
+    assert flow.slacks(swapped)["hold_slack_ns"] == pytest.approx(0.0960, abs=1e-3)
+    assert flow.slacks(swapped)["hold_slack_slow_ns"] == pytest.approx(0.0960, abs=1e-3)
+
+
+def test_slack_missing_corner_or_unparsed_fails():
     with pytest.raises(measure.MeasureError):
-        flow.slacks(tmp_path)
-    (tmp_path / "6_report.json").write_text("{not json")
+        flow.slacks("corner_slack slow 1e-7 1e-10\n")
     with pytest.raises(measure.MeasureError):
-        flow.slacks(tmp_path)
-    (tmp_path / "6_report.json").write_text('{"finish__timing__setup__ws": 1.5}')
+        flow.slacks("corner_slack slow 1e-7 nan-ish\ncorner_slack fast 1e-7 1e-10\n")
     with pytest.raises(measure.MeasureError):
-        flow.slacks(tmp_path)
-    (tmp_path / "6_report.json").write_text(
-        '{"finish__timing__setup__ws": 1.5, "finish__timing__hold__ws": 0.1}')
-    assert flow.slacks(tmp_path) == (1.5, 0.1)
+        flow.slacks("")
 
 
 def test_route_violations_need_drc_report(tmp_path):

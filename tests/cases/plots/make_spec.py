@@ -43,10 +43,10 @@ def held(time: np.ndarray, value) -> np.ndarray:
 # ----------------------------------------------------------------------------
 
 def response(folder: Path) -> None:
-    time, phase1, _ = clocked(33.0)
+    time, phase1, phase2 = clocked(33.0)
     source = held(time, lambda t: 0.1 * np.sin(2e5 * np.pi * t) + 0.01 * np.sin(12e5 * np.pi * t))
     out = held(time, lambda t: 0.05 * np.sin(2e5 * np.pi * t) + 0.0005 * np.sin(12e5 * np.pi * t))
-    write(folder / "response" / "tt" / "response.txt", time, [out, source, phase1])
+    write(folder / "response" / "tt" / "response.txt", time, [out, source, phase1, phase2])
 
 
 # ----------------------------------------------------------------------------
@@ -54,10 +54,10 @@ def response(folder: Path) -> None:
 # ----------------------------------------------------------------------------
 
 def thd(folder: Path) -> None:
-    time, phase1, _ = clocked(53.0)
+    time, phase1, phase2 = clocked(53.0)
     source = held(time, lambda t: 0.3 * np.sin(1e5 * np.pi * t))
     out = held(time, lambda t: 0.15 * np.sin(1e5 * np.pi * t) + 0.15e-3 * np.sin(3e5 * np.pi * t))
-    write(folder / "thd" / "tt" / "thd.txt", time, [out, source, phase1])
+    write(folder / "thd" / "tt" / "thd.txt", time, [out, source, phase1, phase2])
 
 
 # ----------------------------------------------------------------------------
