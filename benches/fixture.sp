@@ -2,7 +2,7 @@
 * fixture.sp  -  bench sources and loads around the ladder
 * ============================================================================
 * Supply and references ramp over 2 us; the clock starts at the ramp's end.
-* Sources reach the ladder through the plan's impedances.
+* Each source reaches the ladder through its bench impedance.
 
 * supply and references
 vdd   vdd   0     pwl(0 0 2u {vdd})
@@ -10,7 +10,7 @@ vss   vss   0     0
 vcms  vcms  vss   pwl(0 0 2u {vdd/2})
 rvcm  vcms  vcm   200
 iref  vdd   iref  pwl(0 0 2u 10u)
-rref  vdd   iref  1meg
+rref  iref  vss   100meg
 vrps  vrps  vss   pwl(0 0 2u {vdd/2 + 0.2})
 vrns  vrns  vss   pwl(0 0 2u {vdd/2 - 0.2})
 rrp   vrps  vrefp 200

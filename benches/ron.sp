@@ -22,7 +22,7 @@ ron: on-resistance and branch settling of sw_tg and sw_n
 
 vdd_bias vdd_b  0      {vdd}
 iref     vdd_b  iref   10u
-rref     vdd_b  iref   1meg
+rref     iref   0      100meg
 xbias    iref   vbp    vbpc   vbnc   vbn    vcmi_b vdd_b  0      bias_casc
 
 * ----------------------------------------------------------------------------
