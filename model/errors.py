@@ -24,7 +24,9 @@ class Parameters:
     gain is each OTA's DC gain (math.inf for ideal), summing_pf the
     parasitic capacitance at each virtual ground per side, offset_v each
     OTA's differential input offset, ota_noise_v2 the sampled variance of
-    each OTA's differential input noise.
+    each OTA's differential input noise at the end of its integrating phase,
+    and ota_hold_v2 that of its differential output noise as the next stages
+    sample it in its hold phase.
     """
 
     table: ldi.RatioTable
@@ -32,16 +34,17 @@ class Parameters:
     summing_pf: tuple[float, float, float] = (0.0,) * 3
     offset_v: tuple[float, float, float] = (0.0,) * 3
     ota_noise_v2: tuple[float, float, float] = (0.0,) * 3
+    ota_hold_v2: tuple[float, float, float] = (0.0,) * 3
     temp_c: float = 27.0
 
     def __post_init__(self):
-        for name in ("gain", "summing_pf", "offset_v", "ota_noise_v2"):
+        for name in ("gain", "summing_pf", "offset_v", "ota_noise_v2", "ota_hold_v2"):
             values = getattr(self, name)
             if len(values) != 3 or not all(isinstance(v, (int, float)) and not math.isnan(v) for v in values):
                 raise ModelError(f"{name} must be three numbers, one per integrator: {values!r}")
         if min(self.gain) <= 0:
             raise ModelError(f"OTA gain must be positive: {self.gain}")
-        if min(self.summing_pf) < 0 or min(self.ota_noise_v2) < 0:
+        if min(self.summing_pf) < 0 or min(self.ota_noise_v2) < 0 or min(self.ota_hold_v2) < 0:
             raise ModelError("summing-node capacitance and noise cannot be negative")
         for name, value in self.table.capacitors().items():
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
@@ -85,9 +88,13 @@ def _ground_coefficient(gain: float) -> float:
 #   integrator 2, phase 2
 #     ci2 (g2 - v2) + cp2 g2 + (c12 + c32) g2
 #       = ci2 (g2' - v2') + cp2 g2' - (c12 v1 - c32 v3)
+#
+# A charge q_i added to the right-hand side of node i is how the noise
+# sources enter.
 
 
-def _phase1(p: Parameters, state: np.ndarray, vin: float, vref: float) -> tuple[float, float]:
+def _phase1(p: Parameters, state: np.ndarray, vin: float, vref: float,
+            charge: tuple[float, float] = (0.0, 0.0)) -> tuple[float, float]:
     t = p.table
     v1o, v2o, v3o = state
     k1, k3 = _ground_coefficient(p.gain[0]), _ground_coefficient(p.gain[2])
@@ -97,9 +104,9 @@ def _phase1(p: Parameters, state: np.ndarray, vin: float, vref: float) -> tuple[
     node3 = t.ci3 + p.summing_pf[2] + t.cf3 + t.c23 + t.ct3
 
     left1 = t.ci1 * (g1o - v1o) + p.summing_pf[0] * g1o + t.cf1 * (g1o + v3o)
-    brought1 = -(t.cin * vin - t.ct1 * v1o - t.c21 * v2o + t.ctest * vref)
+    brought1 = -(t.cin * vin - t.ct1 * v1o - t.c21 * v2o + t.ctest * vref) + charge[0]
     left3 = t.ci3 * (g3o - v3o) + p.summing_pf[2] * g3o + t.cf3 * (g3o + v1o)
-    brought3 = -t.c23 * v2o
+    brought3 = -t.c23 * v2o + charge[1]
 
     # g = vos + k v, so each side is linear in (v1, v3)
     matrix = np.array([
@@ -114,22 +121,27 @@ def _phase1(p: Parameters, state: np.ndarray, vin: float, vref: float) -> tuple[
     return float(v1), float(v3)
 
 
-def _phase2(p: Parameters, v2o: float, v1: float, v3: float) -> float:
+def _phase2(p: Parameters, v2o: float, v1: float, v3: float, charge: float = 0.0) -> float:
     t = p.table
     k2 = _ground_coefficient(p.gain[1])
     g2o = virtual_ground(v2o, p.gain[1], p.offset_v[1])
     node2 = t.ci2 + p.summing_pf[1] + t.c12 + t.c32
 
     left2 = t.ci2 * (g2o - v2o) + p.summing_pf[1] * g2o
-    brought2 = -(t.c12 * v1 - t.c32 * v3)
+    brought2 = -(t.c12 * v1 - t.c32 * v3) + charge
     return float((left2 + brought2 - node2 * p.offset_v[1]) / (node2 * k2 - t.ci2))
 
 
-def period(p: Parameters, state, vin: float = 0.0, vref: float = 0.0) -> np.ndarray:
-    """Outputs (v1, v2, v3) after one phase 1 and the phase 2 that follows."""
+def period(p: Parameters, state, vin: float = 0.0, vref: float = 0.0,
+           charge=(0.0, 0.0, 0.0)) -> np.ndarray:
+    """Outputs (v1, v2, v3) after one phase 1 and the phase 2 that follows.
+
+    charge (pF V) is added to each summing node's equation in that node's
+    integrating phase of this period.
+    """
     state = np.asarray(state, dtype=float)
-    v1, v3 = _phase1(p, state, vin, vref)
-    v2 = _phase2(p, state[1], v1, v3)
+    v1, v3 = _phase1(p, state, vin, vref, (charge[0], charge[2]))
+    v2 = _phase2(p, state[1], v1, v3, charge[1])
     return np.array([v1, v2, v3])
 
 
@@ -251,16 +263,53 @@ def ktc_variance(c_pf: float, temp_c: float) -> float:
     return 2.0 * 2.0 * BOLTZMANN * (temp_c + 273.15) / (c_pf * 1e-12)
 
 
+# Held outputs sampled by the next stages while their OTA holds: (sampling
+# branch, node it charges, sign in that node's equation, periods of delay).
+# The source termination ct1 samples V1 in phase 2 and gives its charge in
+# the next phase 1.
+
+HOLD_SAMPLERS = {
+    1: (("ct1", 1, +1.0, 1), ("c12", 2, -1.0, 0)),
+    2: (("c21", 1, +1.0, 0), ("c23", 3, -1.0, 0)),
+    3: (("c32", 2, +1.0, 0),),
+}
+
+
+def charge_drives(p: Parameters) -> np.ndarray:
+    """State change per period for a unit charge at each summing node, by column."""
+    zero = np.zeros(3)
+    c = period(p, zero)
+    return np.column_stack([period(p, zero, charge=unit) - c for unit in np.eye(3)])
+
+
+def charge_responses(p: Parameters, freq_hz) -> np.ndarray:
+    """Complex V3 per unit charge (pF V) at each summing node, rows by frequency."""
+    f, _, _, _ = state_space(p)
+    drives = charge_drives(p)
+    freq = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+    result = np.empty((len(freq), 3), dtype=complex)
+    for index, hz in enumerate(freq):
+        z = np.exp(2j * np.pi * hz / p.table.f_clock)
+        result[index] = np.linalg.solve(np.eye(3) - f / z, drives)[2]
+    return result
+
+
 def noise_gains(p: Parameters, freq_hz) -> np.ndarray:
     """|V3 / Q_i|^2 for a charge of 1 pF V at each summing node, rows by frequency."""
-    f, _, _, _ = state_space(p)
-    t = p.table
-    drives = np.diag([1.0 / t.ci1, 1.0 / t.ci2, 1.0 / t.ci3])
+    return np.abs(charge_responses(p, freq_hz)) ** 2
+
+
+def hold_gains(p: Parameters, freq_hz) -> np.ndarray:
+    """|V3 / e_j|^2 for an error of 1 V on each held output as its samplers see it."""
+    responses = charge_responses(p, freq_hz)
     freq = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+    z = np.exp(2j * np.pi * freq / p.table.f_clock)
     result = np.empty((len(freq), 3))
-    for index, hz in enumerate(freq):
-        z = np.exp(2j * np.pi * hz / t.f_clock)
-        result[index] = np.abs(np.linalg.solve(np.eye(3) - f / z, drives)[2]) ** 2
+    for index in INTEGRATORS:
+        total = np.zeros(len(freq), dtype=complex)
+        for branch, node, sign, delay in HOLD_SAMPLERS[index]:
+            total += sign * getattr(p.table, branch) * responses[:, node - 1] * z ** -delay
+        result[:, index - 1] = np.abs(total) ** 2
     return result
 
 
@@ -276,17 +325,29 @@ def sources(p: Parameters) -> dict[int, tuple[float, float]]:
     return found
 
 
-def noise_v2(p: Parameters, f_band: float = prototype.F_PASS, points: int = 401) -> dict[str, float]:
-    """In-band differential output noise variance from kT/C and from the OTAs."""
+def noise_terms(p: Parameters, f_band: float = prototype.F_PASS, points: int = 401) -> dict[str, float]:
+    """In-band differential output noise variance of each source, in V2.
+
+    ktcN and otaN enter at summing node N in its integrating phase, holdN
+    is OTA N's output noise sampled by the next stages in its hold phase.
+    """
     freq = np.linspace(0.0, f_band, points)
-    gains = noise_gains(p, freq)
     density = 2.0 / p.table.f_clock
-    totals = {"ktc": 0.0, "ota": 0.0}
+    charge = np.trapezoid(noise_gains(p, freq), freq, axis=0) * density
+    held = np.trapezoid(hold_gains(p, freq), freq, axis=0) * density
+    terms = {}
     for index, (ktc, ota) in sources(p).items():
-        shaped = np.trapezoid(gains[:, index - 1], freq) * density
-        totals["ktc"] += ktc * shaped
-        totals["ota"] += ota * shaped
-    return totals
+        terms[f"ktc{index}"] = ktc * charge[index - 1]
+        terms[f"ota{index}"] = ota * charge[index - 1]
+        terms[f"hold{index}"] = p.ota_hold_v2[index - 1] * held[index - 1]
+    return terms
+
+
+def noise_v2(p: Parameters, f_band: float = prototype.F_PASS, points: int = 401) -> dict[str, float]:
+    """In-band differential output noise variance from kT/C, the OTAs' integrating phases and their holds."""
+    terms = noise_terms(p, f_band, points)
+    return {group: sum(value for name, value in terms.items() if name.rstrip("123") == group)
+            for group in ("ktc", "ota", "hold")}
 
 
 # ----------------------------------------------------------------------------
@@ -295,12 +356,15 @@ def noise_v2(p: Parameters, f_band: float = prototype.F_PASS, points: int = 401)
 
 
 def error_shares(design: ldi.RatioTable, p: Parameters, freq_hz: float) -> dict[str, float]:
-    """Gain error at freq_hz against the ideal design, each term added in turn."""
+    """Gain error at freq_hz against the ideal design, each term added in turn.
+
+    The offsets only add a constant to each output and leave the gain as it
+    is, so they have no share here (offset_outputs gives them).
+    """
     steps = {
         "ratio": replace(ideal(design), table=p.table),
         "gain": replace(ideal(design), table=p.table, gain=p.gain),
-        "parasitic": replace(ideal(design), table=p.table, gain=p.gain, summing_pf=p.summing_pf),
-        "offset": p,
+        "parasitic": p,
     }
     before = float(ldi.gain_db(design, freq_hz)[0])
     shares = {}

@@ -12,7 +12,8 @@ from model import prototype
 # ----------------------------------------------------------------------------
 # Capacitor model of cap_cmim
 # ----------------------------------------------------------------------------
-# Area and perimeter terms of the kit's cmim_core, in pF per um2 and pF per um.
+# Area and perimeter terms of the kit's cmim_core at cap_typ, in pF per um2
+# and pF per um. cap_bcs and cap_wcs move the area term by 10 %.
 
 CMIM_AREA_PF      = 1.5e-3
 CMIM_PERIMETER_PF = 40e-6
@@ -23,8 +24,9 @@ RIPPLE_BAND  = (0.08, 0.12)
 ATTEN_MIN_DB = 34.0
 
 
-def cmim_pf(w_um: float, l_um: float) -> float:
-    return CMIM_AREA_PF * w_um * l_um + CMIM_PERIMETER_PF * 2.0 * (w_um + l_um)
+def cmim_pf(w_um: float, l_um: float, area_pf: float = CMIM_AREA_PF,
+            perimeter_pf: float = CMIM_PERIMETER_PF) -> float:
+    return area_pf * w_um * l_um + perimeter_pf * 2.0 * (w_um + l_um)
 
 
 def cmim_square(c_pf: float) -> float:
