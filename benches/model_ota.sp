@@ -1,9 +1,10 @@
 * ============================================================================
 * model_ota.sp  -  OTA of integrator 1 in its integrating-phase load
 * ============================================================================
-* The OTA runs open loop about vcmi, or in unity feedback with loop=1. Its
-* integrating capacitors return to the drive ahead of the current probes, so
-* vmp and vmn carry the gate current alone.
+* The OTA runs open loop about vcmi, or in unity feedback with loop=1. The
+* model bench adds its capacitors from the netlist's banks: the integrating
+* capacitors return to the drive ahead of the current probes, so vmp and vmn
+* carry the gate current alone.
 
 * supplies and bias
 vdd_ota   vdd_o  0  {vdd}
@@ -37,11 +38,5 @@ rcmc      cmc_s  cmc   1g
 
 xota      gp gn outp outn cmc vbp vbpc vbnc vbn vdd_o 0 ota_fc
 xcmfb     outp outn cmc vcm vbn p1 p1b p2 p2b vdd_o 0 cmfb_sc
-
-* integrating capacitors and next stage
-xcip      outp   gn_s  cap_cmim w=47.56u l=47.56u m=1
-xcin      outn   gp_s  cap_cmim w=47.56u l=47.56u m=1
-xlp       outp   0     cap_cmim w=31.57u l=31.57u m=1
-xln       outn   0     cap_cmim w=31.57u l=31.57u m=1
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}

@@ -12,6 +12,7 @@ import pytest
 from model import capacitors, errors, ldi
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model_bench  # noqa: E402
 import model_post  # noqa: E402
 
 # capacitor banks as the schematic netlists them
@@ -140,16 +141,65 @@ def test_offset_spread_through_the_dc_gains():
 
 
 def test_gain_error_shares_sum_to_the_total(design):
-    params = errors.Parameters(design, gain=(2000.0,) * 3, summing_pf=(0.3,) * 3)
+    params = errors.Parameters(design, gain=(2000.0,) * 3, summing_pf=(0.3,) * 3, offset_v=(1e-3,) * 3)
     shares = errors.error_shares(design, params, 100e3)
     parts = sum(value for name, value in shares.items() if name != "total")
     assert parts == pytest.approx(shares["total"], abs=1e-12)
     assert shares["gain"] < 0 and shares["ratio"] == pytest.approx(0.0, abs=1e-12)
+    assert "offset" not in shares
 
 
 def test_branches_at_each_summing_node():
     table = unit_table()
     assert [errors.branch_pf(table, index) for index in errors.INTEGRATORS] == [3.75, 2.0, 2.25]
+
+
+# ----------------------------------------------------------------------------
+# Noise drives
+# ----------------------------------------------------------------------------
+
+def test_charge_at_node_1_enters_as_the_input_does(design):
+    # the input branch brings -cin vin to node 1, so a unit charge there is
+    # the input's transfer over cin, with finite gain and parasitics as well
+    params = errors.Parameters(design, gain=(2000.0, 1500.0, 2500.0), summing_pf=(0.4, 0.3, 0.5))
+    freq = np.linspace(0.0, 1e6, 41)
+    charge = np.abs(errors.charge_responses(params, freq)[:, 0])
+    assert charge == pytest.approx(np.abs(errors.response(params, freq)) / design.cin, rel=1e-9)
+
+
+def test_unit_charges_in_phase_1_move_both_outputs():
+    # phase 1 with no gain error: -4 v1 + 0.25 v3 = q1 and 0.25 v1 - 5 v3 = q3
+    # (ci3 + ct3 = 5), then integrator 2 takes (v1 - v3) / 4 in phase 2
+    drives = errors.charge_drives(errors.ideal(unit_table()))
+    det = 20.0 - 0.0625
+    v1, v3 = -5.0 / det, -0.25 / det
+    assert drives[:, 0] == pytest.approx([v1, (v1 - v3) / 4.0, v3], rel=1e-12)
+    assert drives[:, 2] == pytest.approx([-0.25 / det, (-0.25 + 4.0) / det / 4.0, -4.0 / det], rel=1e-12)
+    assert drives[:, 1] == pytest.approx([0.0, -0.25, 0.0], abs=1e-15)
+
+
+def test_held_outputs_reach_their_samplers():
+    table = unit_table()
+    params = errors.ideal(table)
+    freq = np.array([0.0, 50e3, 150e3])
+    charge = errors.charge_responses(params, freq)
+    held = errors.hold_gains(params, freq)
+    z = np.exp(2j * np.pi * freq / table.f_clock)
+    first = table.ct1 * charge[:, 0] / z - table.c12 * charge[:, 1]
+    assert held[:, 0] == pytest.approx(np.abs(first) ** 2, rel=1e-12)
+    assert held[:, 1] == pytest.approx(np.abs(table.c21 * charge[:, 0] - table.c23 * charge[:, 2]) ** 2, rel=1e-12)
+    assert held[:, 2] == pytest.approx(table.c32 ** 2 * np.abs(charge[:, 1]) ** 2, rel=1e-12)
+
+
+def test_noise_terms_add_up(design):
+    params = errors.Parameters(design, ota_noise_v2=(1e-9,) * 3, ota_hold_v2=(2e-9, 0.0, 4e-9))
+    terms = errors.noise_terms(params)
+    totals = errors.noise_v2(params)
+    assert totals["hold"] == pytest.approx(terms["hold1"] + terms["hold3"], rel=1e-12)
+    assert terms["hold2"] == 0.0 and terms["ota2"] > 0.0
+    doubled = errors.noise_terms(params.__class__(**(params.__dict__ | {"ota_hold_v2": (4e-9, 0.0, 8e-9)})))
+    assert doubled["hold1"] == pytest.approx(2.0 * terms["hold1"], rel=1e-12)
+    assert doubled["ktc1"] == pytest.approx(terms["ktc1"], rel=1e-12)
 
 
 def test_noise_falls_with_larger_capacitors(design):
@@ -167,6 +217,16 @@ def test_banks_give_the_table(design, banks):
     table = capacitors.ratio_table(halves)
     assert table.ci1 == pytest.approx(3.373, rel=1e-3)
     assert table.ratio("ct1") == pytest.approx(design.ratio("ct1"), rel=0.01)
+
+
+def test_corner_coefficients_scale_the_table(banks):
+    halves = capacitors.read_halves(banks)
+    typical = model_bench.corner_table(halves, ldi.CMIM_AREA_PF, ldi.CMIM_PERIMETER_PF)
+    assert typical == capacitors.ratio_table(halves)
+    area_only = model_bench.corner_table(halves, 0.9 * ldi.CMIM_AREA_PF, 0.0)
+    bare = model_bench.corner_table(halves, ldi.CMIM_AREA_PF, 0.0)
+    assert area_only.ci2 == pytest.approx(0.9 * bare.ci2, rel=1e-12)
+    assert area_only.ci2 == pytest.approx(0.9 * 1.5e-3 * 47.295 ** 2, rel=1e-9)
 
 
 def test_mismatch_seeds_are_fixed(banks):
@@ -211,11 +271,85 @@ def test_tone_amplitude_over_part_of_a_cycle():
     assert model_post.tone_amplitude(times, values) == pytest.approx(0.05, rel=1e-9)
 
 
+def test_three_tones_fitted_together():
+    times = np.arange(2e-6, 18e-6, 250e-9)
+    values = (0.03 * np.sin(2 * np.pi * 100e3 * times + 0.7) + 0.029 * np.cos(2 * np.pi * 190e3 * times)
+              + 1.7e-3 * np.sin(2 * np.pi * 600e3 * times - 1.1) + 2e-3)
+    found = model_post.tone_amplitudes(times, values)
+    assert found == pytest.approx([0.03, 0.029, 1.7e-3], rel=1e-9)
+    with pytest.raises(model_post.measure.MeasureError, match="cannot fit"):
+        model_post.tone_amplitudes(times[:36], values[:36])
+
+
+def test_worst_tone_difference_keeps_its_sign():
+    assert model_post.worst_difference_db({"100k": 0.01, "190k": -0.03, "600k": 0.02}) == ("190k", -0.03)
+    assert model_post.worst_difference_db({"100k": -0.03, "190k": 0.04, "600k": 0.02}) == ("190k", 0.04)
+    with pytest.raises(model_post.measure.MeasureError, match="not a number"):
+        model_post.worst_difference_db({"100k": 0.01, "600k": math.nan})
+
+
+def test_read_point_ahead_of_the_early_phase(tmp_path):
+    # early phase 1 falls at 2.1 us + n 250 ns; the output is a ramp of
+    # 1 V per us, so each read gives its own instant
+    time = np.arange(0.0, 14e-6, 1e-9)
+    early = np.where(((time - 2.1e-6) % 250e-9) > 125e-9, 1.2, 0.0)
+    early[time < 2e-6] = 0.0
+    falls = 2.1e-6 + 250e-9 * np.arange(0, 48)
+    vin = np.sin(2 * np.pi * 100e3 * time)
+    np.savetxt(tmp_path / "tone.txt", np.column_stack([time, 1e6 * time, time, vin, time, early]))
+    times, out, _ = model_post.tone_samples(tmp_path)
+    assert times[:47] == pytest.approx(falls[:47], abs=1e-9)
+    assert out == pytest.approx(1e6 * (times - 3e-9), abs=1e-9)
+    (tmp_path / "tone.txt").unlink()
+    with pytest.raises(model_post.measure.MeasureError, match="missing"):
+        model_post.tone_samples(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Closed loops and cap_cmim of the model bench
+# ----------------------------------------------------------------------------
+
+def test_closed_loop_bandwidth_of_one_pole():
+    freq = np.logspace(0, 9, 181)
+    transfer = 2.5 / (1 + 1j * freq / 20e6)
+    assert model_post.bandwidth_hz(freq, transfer) == pytest.approx(20e6, rel=0.01)
+    with pytest.raises(model_post.measure.MeasureError, match="does not fall"):
+        model_post.bandwidth_hz(freq, 2.5 / (1 + 1j * freq / 5e9))
+
+
+def test_sampled_noise_through_one_pole():
+    freq = np.logspace(1, 9, 161)
+    density = np.full_like(freq, 10e-9)
+    transfer = 1.0 / (1 + 1j * freq / 20e6)
+    expected = 1e-16 * 20e6 * (np.arctan(1e9 / 20e6) - np.arctan(10 / 20e6))
+    assert model_post.sampled_v2(freq, density, freq, transfer) == pytest.approx(expected, rel=0.01)
+    assert model_post.sampled_v2(freq, density, freq, 2.0 * transfer) == pytest.approx(4 * expected, rel=0.01)
+    with pytest.raises(model_post.measure.MeasureError, match="transfer known"):
+        model_post.sampled_v2(freq, density, freq[10:], transfer[10:])
+
+
+def test_cmim_coefficients_from_two_units(tmp_path):
+    units = ((8.0, 8.0), (40.0, 40.0))
+    area, perimeter = 1.35e-3, 40e-6
+    rows = []
+    for hz in (1e6, 1e7):
+        row = []
+        for w, l in units:
+            pf = area * w * l + perimeter * 2 * (w + l)
+            row += [hz, 0.0, -2 * np.pi * hz * pf * 1e-12]
+        rows.append(row)
+    np.savetxt(tmp_path / "cap_ac.txt", rows)
+    assert model_post.cmim_coefficients(tmp_path, units) == pytest.approx((area, perimeter), rel=1e-9)
+    with pytest.raises(model_post.measure.MeasureError, match="one shape"):
+        model_post.cmim_coefficients(tmp_path, ((8.0, 8.0), (6.0, 12.0)))
+    (tmp_path / "cap_ac.txt").unlink()
+    with pytest.raises(model_post.measure.MeasureError, match="missing"):
+        model_post.cmim_coefficients(tmp_path, units)
+
+
 # ----------------------------------------------------------------------------
 # OTA offset runs of the model bench
 # ----------------------------------------------------------------------------
-
-import model_bench  # noqa: E402
 
 HEADER = """\
 .lib /kit/models/cornerMOSlv.lib mos_ss
