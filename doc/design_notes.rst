@@ -365,7 +365,90 @@ the corner named.
    Fix: the output is read 10 ns before phase 1 ends, and the figure is
    -0.0037 to -0.0051 dB over the corners. The response bench still reads
    at the edge, so its passband figures may carry the same 0.06 dB; this
-   stands in ``signoff/pending``.
+   stands in ``signoff/pending``. The model bench now reads 3 ns before the
+   early phase 1 falls, as the settle bench does (note 2.14).
+
+2.17 Noise of the error model
+   Cause: the model put each summing node's noise charge on its own output
+   alone, as a step of 1/Ci. A charge at node 1 also moves V3 through the
+   feedthrough in the same phase, and at node 3 the load termination takes
+   part of it, so to 200 kHz node 1's transfer was 2.31 times too low and
+   node 3's 2.38 times too high. The kT/C terms used cap_cmim's typical
+   area term at every corner, which cap_bcs lowers by 10 % at ff_hot. The
+   OTA noise was folded with a bandwidth from the open-loop unity-gain
+   frequency into a typed load of two squares (51.4 MHz at tt) times a
+   feedback factor, and the output noise that the next stages sample while
+   an OTA holds was left out.
+   Fix: each node's drive comes from the period equations with a unit
+   charge added to that node's charge equation. cap_cmim's area and
+   perimeter terms come from an AC run of two units at the corner. Each
+   integrator is simulated around its own copy of ota_fc with the
+   netlist's capacitor banks, once in its integrating phase and once in its
+   hold phase, and the OTA's input noise is folded through the measured
+   transfer to the virtual ground (integrating) and to the output (hold).
+   The held outputs reach the summing nodes through ct1 and c12 (V1), c21
+   and c23 (V2) and c32 (V3).
+
+   The following table gives the model bench's figures before and after,
+   from ``signoff sim signoff/ladder.toml model`` on the extracted
+   integrator 1. The loop bench's lowest crossover of the last whole run is
+   given beside the closed-loop bandwidths.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - ff_hot
+      * - noise estimate, before (uVrms)
+        - 75.2
+        - 83.6
+      * - noise estimate, after (uVrms)
+        - 79.3
+        - 90.5
+      * - kT/C, OTA in its integrating phase, OTA in its hold (uVrms)
+        - 59.1, 49.7, 17.9
+        - 68.0, 56.2, 20.2
+      * - closed-loop bandwidth, integrating phase, integrators 1, 2, 3 (MHz)
+        - 20.2, 65.0, 59.0
+        - 20.3, 63.9, 57.3
+      * - closed-loop bandwidth, hold phase, integrators 1, 2, 3 (MHz)
+        - 32.4, 56.2, 54.1
+        - 32.6, 55.4, 52.9
+      * - loop_crossover, lowest integrator (MHz)
+        - 22.5
+        - 22.6
+      * - cap_cmim area term (fF/um²)
+        - 1.500
+        - 1.350
+
+   The hold terms add 13 % of the OTA noise variance at both corners, not
+   the 48 % that was estimated by hand. One held sample of V1 leaves
+   charge through both ct1 and c12, and one of V2 through both c21 and c23,
+   and at V3 the two parts partly cancel. Counted as independent sources
+   they would add 32 % at tt.
+
+2.18 Model agreement passed with the ideal response
+   Cause: at 100 kHz the ideal LDI response lies only +0.007 dB from the
+   transistors, so model_agreement passed whether or not the model's terms
+   were right.
+   Fix: the model bench's tone run carries 100, 190 and 600 kHz at once
+   for 16 us from the ramp's end, and the project row model_tones holds the
+   model's worst difference from the transistors within 0.05 dB. The
+   following table gives the differences from the transistors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - model at 100, 190, 600 kHz (dB)
+        - ideal response at 100, 190, 600 kHz (dB)
+      * - tt
+        - -0.0055, -0.0068, +0.0049
+        - +0.0056, +0.0088, +0.0371
+      * - ff_hot
+        - -0.0043, -0.0066, +0.0088
+        - +0.0064, +0.0082, +0.0426
 
 3 Layout
 --------
