@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist logic layout reduced layout-png datasheet model test filter signoff twopass crossings clean
+.PHONY: all netlist logic layout reduced layout-png datasheet model test filter signoff kick twopass crossings clean
 
 all: build/.setup netlist logic layout reduced
 
@@ -137,6 +137,10 @@ filter: all
 
 signoff: all
 	signoff run signoff/ladder.toml
+
+# Output kick around the early phase 1 edge, outside CI
+kick: all
+	signoff sim sweeps/kick.toml kick --corner tt --out build/kick
 
 # ----------------------------------------------------------------------------
 # Two-pass test mode

@@ -450,6 +450,29 @@ the corner named.
         - -0.0043, -0.0066, +0.0088
         - +0.0064, +0.0082, +0.0426
 
+   The ideal response also stays within 0.05 dB, by under 0.01 dB at
+   600 kHz and ff_hot, so the row separates the model from the ideal
+   response only narrowly.
+
+2.19 Gain read inside the output kick
+   Cause: the response, thd and offset benches read each output on the
+   falling edge of phase 1. The kick bench (``make kick``, tt, 0.1 V
+   differential DC input) shows two transients after the early phase 1
+   falls. The first starts when phase 1 itself falls, 2.5 ns later, and
+   moves V3 by +0.40 mV against its 54.8 mV settled value (0.72 %, or
+   +0.063 dB) for about 5 ns. With no input it is under 0.1 mV, so it
+   follows the signal. It comes from the bottom-plate transmission gates
+   that open onto V3 as phase 1 falls (the load termination samples V3
+   through them), since the top-plate switches open on the early phase
+   and their charge does not follow the signal. The second starts as
+   phase 2 rises and integrator 2's branch joins V3 with its bottom plate
+   at vcm, pulling V3 by -10.9 mV and V1 by -16.0 mV. It has decayed to
+   under 0.01 mV by the middle of phase 2, where the held output equals
+   the settled one within 0.002 mV.
+   Fix: every bench that reads an output in clocked operation reads it
+   3 ns before that integrator's own early phase falls, and the response
+   bench prints the gain in the middle of the following phase 2 as well.
+
 3 Layout
 --------
 

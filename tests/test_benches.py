@@ -555,15 +555,18 @@ def test_kick_size_and_phase_two_move():
     early1 = _early(phase1, time)
     position = time % PERIOD
     after = np.clip(position - 116.5e-9, 0.0, None)
-    # 2 mV kick that decays in 10 ns, 0.1 mV left in phase 2; v1 kicks down
-    v3 = 0.1 + np.where(position > 116.5e-9, 2e-3 * np.exp(-after / 10e-9) + 1e-4, 0.0)
-    v1 = 0.2 - np.where(position > 116.5e-9, 1e-3 * np.exp(-after / 10e-9), 0.0)
+    # 0.4 mV step in the gap, then a 2 mV kick from phase 2 on that decays in
+    # 10 ns, 0.1 mV left in phase 2; v1 kicks down
+    v3 = 0.1 + np.where(position > 116.5e-9, 4e-4, 0.0)
+    v3 = np.where(position > 130.5e-9, 0.1 + 2e-3 * np.exp(-(position - 130.5e-9) / 10e-9) + 1e-4, v3)
+    v1 = 0.2 - np.where(position > 130.5e-9, 1e-3 * np.exp(-after / 10e-9), 0.0)
     data = np.column_stack([time, v3, v1, np.zeros_like(time), early1, phase2])
     figures = kick_post.kick(data)
     assert figures["v3_read_mv"] == pytest.approx(100.0, abs=1e-6)
-    assert figures["v3_kick_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["v3_edge_kick_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["v3_kick_mv"] == pytest.approx(2.1, abs=0.05)
     assert figures["v3_phase2_move_mv"] == pytest.approx(0.1, abs=0.01)
-    assert figures["v1_kick_mv"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["v1_kick_mv"] == pytest.approx(-0.25, abs=0.05)
 
 
 def test_kick_missing_file(tmp_path):
