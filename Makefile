@@ -160,44 +160,13 @@ twopass: all
 # ----------------------------------------------------------------------------
 # Crossings of the ranges
 # ----------------------------------------------------------------------------
-# Every bench runs once at each crossing of supply, temperature and process,
-# on the schematics, except the test mode, which runs the drawn cells
-# extracted (see the two-pass target). A run that misses or fails still
-# leaves its log for the table, so delete a log to run that bench again.
-# The test-mode runs follow one another, since each starts three ngspice,
-# so -j N takes N + 2 cores.
+# signoff judges every row at the ladder's corners and at the five crossing
+# corners; the table script prints its figures. The run takes several hours
+# of CPU, so start it in the background.
 
-CROSSINGS_JOBS ?= 1
-CROSSING_BENCHES := testmode thd response startup settle offset loop ota_loop \
-                    clkgen testmux ron bias
-CROSSING_NAMES   := ff_1v32_m20 ss_1v08_85 ff_1v08_85 ff_wcs_hot ss_bcs_cold
-
-CROSSING_ff_1v32_m20 := --corner ff_hot      --at vdd=1.32 --at temp=-20
-CROSSING_ss_1v08_85  := --corner ss_cold     --at vdd=1.08 --at temp=85
-CROSSING_ff_1v08_85  := --corner ff_hot      --at vdd=1.08 --at temp=85
-CROSSING_ff_wcs_hot  := --corner ff_wcs_hot
-CROSSING_ss_bcs_cold := --corner ss_bcs_cold
-
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_NAMES:%=build/crossings/$(bench)_%.log))
-
-crossings: netlist logic reduced
-	$(MAKE) -j$(CROSSINGS_JOBS) $(CROSSING_RUNS)
-	$(PYTHON) sweeps/crossings_table.py build/crossings
-
-# The 20 mismatch samples of offset stay at the sign-off corners.
-define crossing_run
-build/crossings/%_$(1).log:
-	@mkdir -p $$(@D)
-	-signoff sim sweeps/crossings.toml $$* $$(CROSSING_$(1)) $$(if $$(filter offset,$$*),--samples 0) \
-	  $$(if $$(filter testmode,$$*),,--schematic) --out $$(basename $$@) >$$@.part 2>&1
-	@mv $$@.part $$@
-endef
-$(foreach name,$(CROSSING_NAMES),$(eval $(call crossing_run,$(name))))
-
-build/crossings/testmode_ss_1v08_85.log:  | build/crossings/testmode_ff_1v32_m20.log
-build/crossings/testmode_ff_1v08_85.log:  | build/crossings/testmode_ss_1v08_85.log
-build/crossings/testmode_ff_wcs_hot.log:  | build/crossings/testmode_ff_1v08_85.log
-build/crossings/testmode_ss_bcs_cold.log: | build/crossings/testmode_ff_wcs_hot.log
+crossings: all
+	signoff run sweeps/crossings.toml; status=$$?; \
+	$(PYTHON) sweeps/crossings_table.py build/signoff/crossings && exit $$status
 
 clean:
 	rm -rf build

@@ -5,6 +5,18 @@
 Crossings of the ranges
 =======================
 
+The crossings are judged by ``make crossings``, which runs ``signoff run``
+on ``sweeps/crossings.toml``. That configuration declares the three
+crossings of supply and temperature and the two passive corners as corners
+of their own, and ``sweeps/crossings_table.py`` prints signoff's figures
+and status without judging them. That run has not been made on the
+current tree (it costs several hours of CPU), so it stays in the pending
+list. The sections below are the record of the earlier block runs with
+``signoff sim``, made with ``--at`` on the ladder's corners, on commits
+from before the read point, the reference current and the amplifier
+bench's servo were changed. They mix runs from before and after integrator
+1 was drawn, and none of their figures stands for the current tree.
+
 1 Amplifier bench
 -----------------
 
