@@ -362,11 +362,10 @@ the corner named.
    Cause: the model bench first read the transistors' output at the end of
    phase 1, where the opening switches kick it, and gain_diff_db came to
    -0.064 dB at tt and -0.086 dB at ff_hot against its 0.1 dB limit.
-   Fix: the output is read 10 ns before phase 1 ends, and the figure is
-   -0.0037 to -0.0051 dB over the corners. The response bench still reads
-   at the edge, so its passband figures may carry the same 0.06 dB; this
-   stands in ``signoff/pending``. The model bench now reads 3 ns before the
-   early phase 1 falls, as the settle bench does (note 2.14).
+   Fix: the output was read 10 ns before phase 1 ends, and the figure came
+   to -0.0037 to -0.0051 dB over the corners. The model bench now reads
+   3 ns before the early phase 1 falls, as every other bench does
+   (note 2.19).
 
 2.17 Noise of the error model
    Cause: the model put each summing node's noise charge on its own output
@@ -598,3 +597,16 @@ was found by the kit's KLayout DRC or by LVS in a scratch run.
    0.0035 % (ff_hot) in the same set of runs. A larger margin needs a
    faster amplifier or less capacitance across the outputs inside the
    array.
+
+3.14 Planted unit swap refused by the array's own check
+   Cause: the first layout fault was a patch to capbank1's script that
+   wired the input capacitor's unit nearest the band, in each quadrant,
+   into the integrating capacitor. Each half of the input branch then had
+   eight units instead of ten, which capbank1_ratio_geometry was meant to
+   catch at 20 %. The script counts every capacitor's units against the
+   unit table before it draws, so the patched copy stopped without a GDS
+   and the fault never reached the row that it was written for.
+   Fix: the patch was withdrawn. The layout fault is now a wiring slip in
+   integrator 1's script that no count can see, the feedthrough's bottom
+   plates joined to the wrong halves of V3, and integ1_charge_transfer
+   catches it at every corner.
