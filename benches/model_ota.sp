@@ -11,7 +11,7 @@ vdd_ota   vdd_o  0  {vdd}
 vdd_bias  vdd_b  0  {vdd}
 vdd_bench vdd    0  {vdd}
 iref      vdd    iref  10u
-rref      vdd    iref  1meg
+rref      iref   0     100meg
 vcm_src   vcm_s  0     {vdd/2}
 rcm       vcm_s  vcm   200
 xbias     iref vbp vbpc vbnc vbn vcmi vdd_b 0 bias_casc

@@ -159,8 +159,12 @@ vq2    q2   0  pulse({vdd} 0 3n 1n 1n 136n 250n)
 vq2b   q2b  0  pulse(0 {vdd} 3n 1n 1n 136n 250n)
 vq2e   q2e  0  pulse({vdd} 0 0.5n 1n 1n 141n 250n)
 
-egp3   vgp3  vcmi3  vol='0.5*(v(outn3)-v(outp3))'
-egn3   vgn3  vcmi3  vol='0.5*(v(outp3)-v(outn3))'
+* 100 ohm into each gate, so that the ideal feedback is not an algebraic
+* loop at the clock edges (timestep too small at ff 1.08 V 85 C without it)
+egp3   vgp3s vcmi3  vol='0.5*(v(outn3)-v(outp3))'
+egn3   vgn3s vcmi3  vol='0.5*(v(outp3)-v(outn3))'
+rgp3   vgp3s vgp3   100
+rgn3   vgn3s vgn3   100
 
 xota3  vgp3 vgn3 outp3 outn3 cmc3 vbp3 vbpc3 vbnc3 vbn3 vdd_o3 0 ota_fc
 xcmfb3 outp3 outn3 cmc3 vcm3 vbn3 q1 q1b q2 q2b vdd_o3 0 cmfb_sc

@@ -138,7 +138,11 @@ def mismatch_draws(halves: list[Half], seed: int) -> dict:
 # ----------------------------------------------------------------------------
 
 def wire_pf(path: str | Path, subckt: str, nets: tuple[str, str] = ("xp", "xn")) -> float:
-    """Mean over both summing nodes of the plain capacitors on them, in pF."""
+    """Mean over both nodes of the differential load of the plain capacitors on them, in pF.
+
+    A capacitor between the two nodes sees twice the node's swing, since
+    the other node moves the other way, so it counts twice on each side.
+    """
     path = Path(path)
     total = 0.0
     for number, fields in netlist.lines_in(path, subckt):
@@ -147,5 +151,6 @@ def wire_pf(path: str | Path, subckt: str, nets: tuple[str, str] = ("xp", "xn"))
                 farads = netlist.spice_number(fields[3])
             except ValueError as error:
                 raise CapacitorError(f"{path}:{number}: {error}") from None
-            total += farads * 1e12 * sum(node in nets for node in fields[1:3])
+            ends = sum(node in nets for node in fields[1:3])
+            total += farads * 1e12 * (4 if ends == 2 else ends)
     return total / len(nets)

@@ -19,7 +19,7 @@ DRAWN = ("integ1", "integ1_top")
 
 # benches that run no SPICE deck: capgeom reads the netlist's geometry, the
 # logic benches run Icarus and the flow runs OpenROAD
-NO_DECKS = ("capgeom", "logic_bench", "logic_reset", "flow")
+NO_DECKS = {"capgeom": "benches", "logic_bench": "verif", "logic_reset": "verif", "flow": "flow"}
 
 # signoff's header and the model bench's mismatch copies of it carry the
 # kit's model libraries
@@ -179,5 +179,5 @@ def test_definitions_fail_on_missing_include(tmp_path):
 
 
 def test_geometry_benches_run_no_simulator():
-    for name in NO_DECKS:
-        assert "ngspice" not in (ROOT / "benches" / f"{name}.py").read_text()
+    for name, folder in NO_DECKS.items():
+        assert "ngspice" not in (ROOT / folder / f"{name}.py").read_text()

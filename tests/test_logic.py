@@ -11,6 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "verif"))
+sys.path.insert(0, str(ROOT / "flow"))
 
 import flow          # noqa: E402
 import logic_common  # noqa: E402

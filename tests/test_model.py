@@ -237,6 +237,17 @@ def test_mismatch_seeds_are_fixed(banks):
 
 
 # ----------------------------------------------------------------------------
+def test_wire_load_counts_the_pair_capacitor_twice_each_side(tmp_path):
+    deck = tmp_path / "wire.spice"
+    deck.write_text(".subckt cell xp xn vss\n"
+                    "c1 xp vss 10f\n"
+                    "c2 xn vss 30f\n"
+                    "c3 xp xn 5f\n"
+                    "c4 vss out 99f\n"
+                    ".ends cell\n")
+    assert capacitors.wire_pf(deck, "cell") == pytest.approx((0.010 + 0.030) / 2 + 2 * 0.005)
+
+
 # Garbled input
 # ----------------------------------------------------------------------------
 

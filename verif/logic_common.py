@@ -5,7 +5,10 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from post_common import ROOT
 import measure

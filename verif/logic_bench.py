@@ -3,6 +3,9 @@
 # ============================================================================
 
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import logic_common as logic
 from post_common import main
