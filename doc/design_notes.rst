@@ -105,10 +105,12 @@ the corner named.
       ss_bcs_cold.
 
    The following table gives the least saturation margin of ota_loop
-   (schematic, 2026-12-23). Versions 1 and 2 ran the bench deck with the
-   trial netlist in place of bias_casc, and version 3 is
-   ``signoff sim ... ota_loop --schematic`` as given in Crossings of the
-   ranges, section 1, where ss_bcs_cold's 47.3 mV is explained.
+   (schematic). The first cut and versions 1 and 2 ran the bench deck of
+   2026-12-23 with the trial netlist in place of bias_casc. Version 3 is
+   the current bench, ``signoff sim sweeps/crossings.toml ota_loop
+   --corner C`` on commit 6bf20a1, which servos the CMFB's control to the
+   common mode that the clocked loop reaches at the corner and feeds iref
+   from 10 uA with 100 Mohm to vss.
 
    .. list-table::
       :header-rows: 1
@@ -123,61 +125,61 @@ the corner named.
         - 41.2
         - 18.3
         - 55.6
-        - 55.5
-        - 68.4
+        - 58.1
+        - 69.0
       * - ss_cold
         - 53.9
         - 4.0
         - 53.2
-        - 53.3
-        - 67.3
+        - 55.1
+        - 67.6
       * - ff_hot
         - 9.0
         - 31.1
         - 53.0
-        - 52.9
-        - 69.2
+        - 56.2
+        - 69.8
       * - ff, 1.32 V, -20 C
         - 54.1
         - 56.6
         - 93.7
-        - 93.6
-        - 71.3
+        - 96.3
+        - 71.7
       * - ss, 1.08 V, 85 C
         - -4.4
         - -21.6
         - 13.2
-        - 13.1
-        - 61.6
+        - 15.4
+        - 62.3
       * - ff, 1.08 V, 85 C
         - -3.4
         - -7.5
         - 12.4
-        - 12.3
-        - 61.5
+        - 14.9
+        - 62.4
       * - ff_wcs_hot
         - 51.8
         - 18.2
         - 53.3
-        - 53.2
-        - 69.2
+        - 56.7
+        - 69.7
       * - ss_bcs_cold
         - 23.6
         - 19.7
         - no result
-        - 47.3
-        - 66.9
+        - 55.2
+        - 67.7
 
    At 1.08 V and 85 C the margin is within 3 mV of the best split, and it
-   does not bind, because the gain at the range ends stays 1.5 dB above the
+   does not bind, because the gain at the range ends stays 2.3 dB above the
    60 dB that the budget protects. The plan sets the budget at ss_cold
    (Architecture, section 3.1), where it holds. Cascodes four times wider,
    in a scratch netlist, lower their Vdsat by 20 mV and raise that gain to
    66.8 dB, but the sinks stay at 0.18 V and the margin at 17 mV. The
    string draws about 1.1 uA and the loop one unit, so bias_casc takes
-   46.0 uA at tt and 49.5 uA at ff_hot, against 41.8 uA and 44.8 uA
-   before. The amplifier's phase margins moved by under 2 degrees, and
-   those of the loop bench at tt by under 0.3 degrees.
+   42.7 uA at tt from the 10 uA reference. The amplifier's phase margins
+   moved by under 2 degrees, and those of the loop bench at tt by under
+   0.3 degrees.
 
 
 2 Benches

@@ -232,3 +232,184 @@ the model.
        ``layout/integ1_top.tcl``; LVS of integ1 and of integ1_top in the
        integ1 configuration, and the loop bench breaking the extracted
        integ1.
+
+4 Findings on the repairs of the landed filter
+----------------------------------------------
+
+A reading of the repairs against the landed filter, from the loop-gain
+records and CPU logs of a whole run and without new simulation, raised the
+findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - In the hold every switch is open, so the amplifiers lose the phase
+       lead of the switch resistances, and integrator 2 comes to about
+       35 to 53 degrees of phase margin.
+     - high
+     - A damping load on each integrator's output (hold_damp, a capacitor
+       to vcm through a transmission gate), closed only while clkgen
+       holds the phases (hd), sized for 55 degrees and for each held
+       output to settle within 0.1 % within 100 ns of the stop.
+     - loop bench, hold case of each integrator with and without the
+       test pins' load, row ``ota_pm_hold`` at every corner;
+       ``make crossings`` at ff 1.32 V -20 C; testmode bench, figures
+       ``held_settle_int1_pct`` to ``held_settle_int3_pct``.
+   * - 17
+     - A read 10 ns ahead of the early phase 1 lands in integrator 2's
+       hold and doubles integrator 1's settling figure.
+     - medium
+     - Each output is read 3 ns before that integrator's own early phase
+       falls, and the test pins 2 us after the stop.
+     - ``benches/post_common.py`` read instants with
+       ``tests/test_benches.py``; response, thd, offset, model and settle
+       benches; the README's table of read instants.
+   * - 18
+     - With the test phases registered by clkgen, a step_en raised after
+       the first step edge gives 63 transfers, and a count of phase-1
+       pulses would still say 64.
+     - medium
+     - The sequencer raises step_en in the last reset clock; the testmode
+       bench counts the pulses of the test phase line t1.
+     - testmode bench, rows ``test_transfers_min`` and
+       ``test_transfers_max`` on t1; logic_bench against the changed
+       reference model; row ``gates_bench`` on the synthesized netlist.
+   * - 19
+     - integ1_step at reltol 1e-4 takes about 35 s of CPU per simulated
+       microsecond, and the drawn blocks were not in the time budget.
+     - medium
+     - integ1_step runs at reltol 1e-3, compared once against 1e-4.
+     - The README's comparison of both tolerances and the CPU-minutes of
+       each configuration in the CI run.
+   * - 20
+     - The model's OTA noise leaves out what the next stages sample in
+       each amplifier's hold phase.
+     - low
+     - The model adds each hold-phase term through the same unit-charge
+       drives, with each hold bandwidth from an AC run of the closed
+       loop in the model bench.
+     - model bench at every corner, noise terms printed;
+       ``tests/test_model.py``.
+
+5 Coverage of the repairs
+-------------------------
+
+The repairs of the landed filter fall into nine groups. The table names the
+test or run that covers each point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Group
+     - Point
+     - Test or run
+   * - 1
+     - The kick on the phase-1 edge
+     - kick bench (``make kick``, outside CI) and design note 2.19
+   * - 1
+     - Outputs read 3 ns before the integrator's own early phase falls,
+       test pins 2 us after the stop
+     - response, thd, offset, model and settle benches through
+       ``benches/post_common.py``; ``tests/test_benches.py``
+   * - 1
+     - Gain read in the middle of the following phase 2
+     - response bench, figures ``gain_100k_phase2_db`` and
+       ``gain_err_100k_phase2_db``; README and datasheet
+   * - 2
+     - Hold-state loops with and without the test pins' load
+     - loop bench, row ``ota_pm_hold`` at every corner; crossing corner
+       ff 1.32 V -20 C in ``make crossings``
+   * - 2
+     - Held outputs settled within 100 ns of the stop
+     - testmode bench, figures ``held_settle_int1_pct`` to
+       ``held_settle_int3_pct``
+   * - 2
+     - Shunts only on the nodes with no DC path by design
+     - the shunt list in the testmode cycle deck and design note on the
+       node that lacked a DC path
+   * - 2
+     - Booster loops
+     - booster bench, rows ``booster_pm`` and ``booster_ratio``
+   * - 2
+     - Bias servo
+     - bias bench, row ``bias_servo_pm``
+   * - 2
+     - Settling tail of integrator 1 at ss 1.08 V 85 C
+     - settle bench at crossing corner ss_1v08_85 and its plot in doc/img
+   * - 3
+     - Test branch on registered test phases, 64 pulses and none after the
+       stop
+     - clkgen bench; testmode bench, rows ``test_transfers_min``,
+       ``test_transfers_max`` and ``test_phases_held``; logic_bench and
+       ``tests/cases/seq_quick_tb.sv``
+   * - 3
+     - Integrator 1 redrawn, clean in DRC and LVS
+     - integ1 configuration, DRC and LVS of integ1 and integ1_top, and
+       its planted layout fault
+   * - 3
+     - Feedback factor and crossover of integrator 1 before and after
+     - loop bench at tt; README
+   * - 4
+     - Amplifier bench servoed to the clocked common mode, margins of
+       each device
+     - ota_loop bench, rows ``ota_sat_margin`` and ``ota_gain_range``;
+       ``tests/test_benches.py`` for ``benches/ota_loop_post.py``
+   * - 4
+     - Reference of 10 uA with 100 Mohm to vss
+     - ``tests/test_benches.py`` reads every bench's reference feed
+   * - 4
+     - Start-up and idle controls through the kit's buffers and 500 ohm
+     - startup and idle benches
+   * - 5
+     - Noise drives from the period equations
+     - ``tests/test_model.py`` (node 1's transfer equals the input's over
+       cin); model bench
+   * - 5
+     - cap_cmim at the corner, loads and feedback factors from the
+       netlist, hold-phase noise, err_offset_db dropped
+     - model bench at every corner; ``tests/test_model.py``
+   * - 5
+     - Three tones against the ideal response
+     - model bench, row ``model_tones``; design note 2.18
+   * - 6
+     - cf1 in common centroid, virtual grounds coupled by under 20 fF
+     - integ1 configuration, rows ``capbank1_ratio_geometry`` and
+       ``capbank1_feedthrough_geometry``; extracted coupling in the
+       README; ``tests/test_model.py`` for the wire load across the pair
+   * - 7
+     - Stock make_tracks.tcl and fastroute.tcl
+     - flow bench, ``flow/config.mk``
+   * - 7
+     - Setup and hold slack of the slow and the fast corner
+     - flow bench, rows of the flow; ``tests/test_logic.py``
+   * - 7
+     - Reset test on the synthesized netlist
+     - flow bench, row ``gates_reset``
+   * - 8
+     - Drawn schematics as sources, capbank1 against the table
+     - ``tests/test_synth.py``
+   * - 8
+     - Crossings judged by ``signoff run`` on five declared corners
+     - ``make crossings``; ``tests/test_crossings_table.py``; doc/crossings.rst
+   * - 8
+     - Reasons beside may_fail and as_printed, checks in ``.ci/run``,
+       PYTHON_EXE in the Makefile, cascode table of design note 1.10,
+       ``make filter`` announcing its run
+     - ``.ci/run`` on a clean clone; the Makefile
+   * - 8
+     - Folders: logic benches in verif/, the flow's runner in flow/
+     - ``tests/test_logic.py``, ``tests/test_command_decks.py``
+   * - 8
+     - The withdrawn unit swap
+     - design note 3.14
+   * - 9
+     - integ1_step at reltol 1e-3 against 1e-4, CI under 60 minutes
+     - README, section on run time
