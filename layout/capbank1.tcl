@@ -3,11 +3,16 @@
 # ============================================================================
 # Units sit on a 10 um grid, columns c = -6..-1, 1..6 and rows k = -9..9,
 # with one ring of dummies on c = +-6 and k = +-9. The p units fill the
-# upper-left and lower-right quadrants and the n units their mirror images,
-# so each capacitor of either half has its centroid at the array's centre.
+# upper-left quadrant and, turned through half a turn, the lower-right one;
+# the n units fill the upper-right quadrant and the lower-left one the same
+# way, so each capacitor of either half has its centroid at the array's
+# centre.
 #
-# Top-plate tracks on TopMetal2 cross other capacitors' top plates, which
-# all sit at a virtual ground or at vcmi, so no signal couples through them.
+# Top-plate tracks on TopMetal2 enter every row from the west and so cross
+# the west half's plates on their way east. The two halves' quadrants are
+# therefore not mirror images: wherever one half's integrating capacitor
+# lies, the other half has a branch capacitor, so that no virtual-ground
+# track crosses or runs beside the other virtual ground's plates or tracks.
 # Bottom plates are routed on Metal3 under the Metal5 plates, which shield
 # them from the top plates.
 #
@@ -19,16 +24,16 @@ set here [file dirname [file normalize [info script]]]
 set pitch 10.0
 set caps {ci1 cin ct1 c21 cf1 ctest}
 
-# Quadrant rows, upper-left (p), columns c = -5..-1. A name ending in ^ is a
-# unit joined on both plates to its neighbour toward the band.
+# Quadrant rows, west to east: upper-left (p, c = -5..-1) and upper-right
+# (n, c = 1..5). A name ending in ^ is a unit joined on both plates to its
+# neighbour toward the band, one ending in v to its neighbour away from it.
 #
-# The integrating capacitor's rows lie together next to the band, with the
-# test capacitor above them. A unit whose top plate is a virtual ground
-# couples some 0.06 fF along each edge into a neighbour's bottom plate, and
-# the input, termination and feedback branches' bottom plates move while
-# the integrator holds, so each such edge moves the held output. The
-# integrating and test capacitors' bottom plates are still then.
-set quadrant {
+# The p half's integrating capacitor lies next to the band with the test
+# capacitor above it, and the n half's lies at the top with the source
+# termination below it. The test capacitor's top plate stays on vcmi while
+# the filter runs, so its n row is the one that crosses the p integrating
+# capacitor nearest the band.
+set quadrant_p {
     2 {ci1    ci1   ci1   ci1   ci1}
     3 {ci1    ci1   ci1   ci1   ci1}
     4 {ci1    ci1   ci1   ci1   ci1}
@@ -37,16 +42,39 @@ set quadrant {
     7 {c21    cin^  c21   c21   c21}
     8 {ct1    ct1   ct1   ct1   c21^}
 }
+set quadrant_n {
+    2 {ctest  ctest ctest ctest ctest}
+    3 {cin    cin   cin   cin   cin}
+    4 {c21    c21   c21   c21   c21}
+    5 {ci1v   ct1   ct1   ct1   ct1}
+    6 {ci1    ci1   ci1   ci1   ci1}
+    7 {ci1    ci1   ci1   ci1   ci1}
+    8 {ci1    ci1   ci1   ci1   ci1}
+}
 
-# Band k = -1..1, left half (p): each rectangle and its column; the odd unit,
-# its column, row and the column of the rectangle it is joined to; dummies
-set band_rects {ct1 -1 ci1 -2 cf1 -3}
-set band_units {cf1 -4 0 -3}
+# Band k = -1..1: each piece of the p half, its column or centre x and its
+# height in rows, the n half's lying turned through half a turn. The
+# feedthrough's unit and rectangle lie on opposite sides of the centre at
+# distances in the inverse ratio of their areas (35 um and 20.03 um), so
+# that each half of it has its centroid at the array's centre.
+set band_pieces {
+    ci1 rect -5.0
+    ct1 rect -12.5
+    cf1 rect 20.03
+    cf1 unit -35.0
+}
 set band_dummies {{-4 1} {-4 -1} {-5 1} {-5 0} {-5 -1}}
+
+# Band tracks from the top down. xn's two lie above the centre and xp's
+# below it, 8.2 um apart at the nearest. The feedthrough's units are the
+# smallest pieces, so they take the inner tracks on both metals. A track
+# that needs a spur onto its rectangle must have no other track passing it.
+set band_order        {ci1_p ct1_p cf1_p cf1_n ci1_n ct1_n}
+set band_bottom_order {ct1_p ci1_p cf1_p cf1_n ci1_n ct1_n}
 
 # TopMetal2 track heights and Metal4 track pitch, in a row and in the band
 set row_top  {2.05 -2.05}
-set band_top {10.25 6.15 2.05 -2.05 -6.15 -10.25}
+set band_top {12.3 8.2 4.1 -4.1 -8.2 -12.3}
 set row_m4   3.0
 set band_m4  3.0
 
@@ -113,35 +141,46 @@ set half_unit [expr {$side / 2.0 + 0.6}]
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
-# Each device: cap side c k cell half-width half-height joined-to
+# Each device: cap side c k cell half-width half-height joined-to x; a band
+# rectangle has no column
 
 set devices {}
-proc place {cap half c k cell hw hh {join ""}} {
-    lappend ::devices [list $cap $half $c $k $cell $hw $hh $join]
+proc place {cap half c k cell hw hh {join ""} {x ""}} {
+    if {$x eq ""} { set x [column_x $c] }
+    lappend ::devices [list $cap $half $c $k $cell $hw $hh $join $x]
 }
 
-foreach {k row} $quadrant {
-    foreach cap $row c {-5 -4 -3 -2 -1} {
-        set joined [string match *^ $cap]
-        set cap [string trimright $cap ^]
-        foreach {half cc kk} [list p $c $k n [expr {-$c}] $k p [expr {-$c}] [expr {-$k}] n $c [expr {-$k}]] {
-            set join [expr {$joined ? [list $cc [expr {$kk - ($kk > 0 ? 1 : -1)}]] : ""}]
-            place $cap $half $cc $kk $unit_cell $half_unit $half_unit $join
+foreach {half table} {p quadrant_p n quadrant_n} {
+    set columns [expr {$half eq "p" ? {-5 -4 -3 -2 -1} : {1 2 3 4 5}}]
+    foreach {k row} [set $table] {
+        foreach cap $row c $columns {
+            set step [expr {[string match *^ $cap] ? -1 : ([string match *v $cap] ? 1 : 0)}]
+            set cap [string trimright $cap ^v]
+            foreach {cc kk} [list $c $k [expr {-$c}] [expr {-$k}]] {
+                set join [expr {$step ? [list $cc [expr {$kk + $step * ($kk > 0 ? 1 : -1)}]] : ""}]
+                place $cap $half $cc $kk $unit_cell $half_unit $half_unit $join
+            }
         }
     }
 }
 
-foreach {cap c} $band_rects {
+foreach cap $caps {
+    if {$cap ni $band_pieces} continue
     lassign [dict get $units $cap] count side rect_w rect_l
-    set cell [make_cap capbank1_rect_$cap $rect_w $rect_l]
-    set hw [expr {$rect_w / 2.0 + 0.6}]
-    set hh [expr {$rect_l / 2.0 + 0.6}]
-    place $cap p $c 0 $cell $hw $hh
-    place $cap n [expr {-$c}] 0 $cell $hw $hh
+    if {$rect_w > 0} { set rect_cell($cap) [make_cap capbank1_rect_$cap $rect_w $rect_l] }
 }
-foreach {cap c k partner} $band_units {
-    place $cap p $c $k $unit_cell $half_unit $half_unit [list $partner $k]
-    place $cap n [expr {-$c}] $k $unit_cell $half_unit $half_unit [list [expr {-$partner}] $k]
+foreach {cap kind x} $band_pieces {
+    if {$kind eq "unit"} {
+        set c [expr {round(($x + ($x < 0 ? -5.0 : 5.0)) / $pitch)}]
+        place $cap p $c 0 $unit_cell $half_unit $half_unit "" $x
+        place $cap n [expr {-$c}] 0 $unit_cell $half_unit $half_unit "" [expr {-$x}]
+    } else {
+        lassign [dict get $units $cap] count side rect_w rect_l
+        set hw [expr {$rect_w / 2.0 + 0.6}]
+        set hh [expr {$rect_l / 2.0 + 0.6}]
+        place $cap p "" 0 $rect_cell($cap) $hw $hh "" $x
+        place $cap n "" 0 $rect_cell($cap) $hw $hh "" [expr {-$x}]
+    }
 }
 
 set dummies $band_dummies
@@ -163,9 +202,9 @@ foreach cap $caps {
 }
 
 foreach d $devices {
-    lassign $d cap half c k cell
+    lassign $d cap half c k cell hw hh join x
     box 0 0 0 0
-    getcell $cell child 0 0 parent [um [column_x $c]] [um [expr {$pitch * $k}]]
+    getcell $cell child 0 0 parent [um $x] [um [expr {$pitch * $k}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -295,41 +334,61 @@ proc bottom_drop {x y} {
     via_m4 $x $y
 }
 
-# routing rows: the band (k = 0) and every quadrant row; nets in the order
-# of their westmost piece
+# A track too far from a piece's centre for TopVia2 to land inside its top
+# plate reaches it through a TopMetal2 spur toward the centre.
+proc top_drop {x y0 dy hh} {
+    set reach [expr {$hh - 0.8 - 0.95}]
+    if {abs($dy) <= $reach} {
+        via_tm2 $x [expr {$y0 + $dy}]
+        return
+    }
+    set sign [expr {$dy > 0 ? 1 : -1}]
+    set yv [expr {$y0 + $sign * $reach}]
+    paint_box m7 [expr {$x - 1.0}] [expr {$yv - $sign * 0.95}] [expr {$x + 1.0}] [expr {$y0 + $dy}]
+    via_tm2 $x $yv
+}
+
+# routing rows: the band (k = 0) and every quadrant row; in a row the nets
+# in the order of their westmost piece, in the band in its own orders
 foreach k {-8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8} {
     set y0 [expr {$pitch * $k}]
     set routed {}
     foreach d $devices {
-        lassign $d cap half c k2 cell hw hh join
+        lassign $d cap half c k2 cell hw hh join x
         if {$k2 != $k || $cap eq "dummy" || $join ne ""} continue
-        dict lappend routed ${cap}_$half [list [column_x $c] $hw]
+        dict lappend routed ${cap}_$half [list $x $hw $hh]
     }
-    set order {}
-    dict for {net pieces} $routed {
-        lappend order [list $net [tcl::mathfunc::min {*}[lmap p $pieces {lindex $p 0}]]]
+    if {$k == 0} {
+        set nets $band_order
+        set bottom_nets $band_bottom_order
+        set heights $band_top
+    } else {
+        set order {}
+        dict for {net pieces} $routed {
+            lappend order [list $net [tcl::mathfunc::min {*}[lmap p $pieces {lindex $p 0}]]]
+        }
+        set nets [lmap n [lsort -real -index 1 $order] {lindex $n 0}]
+        set bottom_nets $nets
+        set heights [expr {$k < 0 ? [lreverse $row_top] : $row_top}]
     }
-    set nets [lmap n [lsort -real -index 1 $order] {lindex $n 0}]
-    set heights [expr {$k == 0 ? $band_top : $row_top}]
-    if {$k < 0} { set heights [lreverse $heights] }
+    if {[lsort [dict keys $routed]] ne [lsort $nets]} { error "row $k routes [dict keys $routed], not $nets" }
     if {[llength $nets] > [llength $heights]} { error "row $k needs [llength $nets] top tracks" }
     set spacing [expr {$k == 0 ? $band_m4 : $row_m4}]
 
     # The rows below the band take their heights mirrored, so that the
     # tracks that run side by side across a row gap pair the same nets of
-    # opposite halves above and below the band. The band's tracks all run
-    # to its east end, so that each crosses every other half's plates.
-    set x_band 0
-    foreach net $nets {
-        foreach p [dict get $routed $net] { set x_band [expr {max($x_band, [lindex $p 0])}] }
-    }
+    # opposite halves above and below the band. Every track ends at its
+    # net's eastmost piece.
     foreach net $nets dy [lrange $heights 0 [expr {[llength $nets] - 1}]] {
-        set xs [lsort -real [lmap p [dict get $routed $net] {lindex $p 0}]]
-        top_track $net [expr {$y0 + $dy}] [expr {$k == 0 ? $x_band : [lindex $xs end]}]
-        foreach x $xs { via_tm2 $x [expr {$y0 + $dy}] }
+        set pieces [lsort -real -index 0 [dict get $routed $net]]
+        top_track $net [expr {$y0 + $dy}] [lindex $pieces end 0]
+        foreach p $pieces {
+            lassign $p x hw hh
+            top_drop $x $y0 $dy $hh
+        }
     }
     set i 0
-    foreach net $nets {
+    foreach net $bottom_nets {
         set y [expr {$y0 + ((([llength $nets] - 1) / 2.0) - $i) * $spacing}]
         set pieces [lsort -real -index 0 [dict get $routed $net]]
         lassign [lindex $pieces 0] x_first hw_first

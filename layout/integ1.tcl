@@ -5,7 +5,7 @@
 # top plates to the west and bottom plates to the east. Above it, from the
 # bottom up:
 #
-#     channel 1     Metal3 tracks, one a net and two for vcmi: virtual
+#     channel 1     Metal3 tracks, one a net and three for vcmi: virtual
 #                   grounds, top and bottom plates, inputs, vcm, and the
 #                   clocks of the lower gates
 #     switch row    west: reset short of the virtual grounds and the sixteen
@@ -34,27 +34,30 @@ begin integ1
 
 set pitch   0.8                          ;# track pitch, both channels
 set y_c1    96.0                         ;# lowest track of channel 1
-set y_row   120.2                        ;# NMOS centre line of the switch row
-set y_c2    130.1                        ;# lowest track of channel 2
-set y_vss   135.5                        ;# TopMetal1 rails
-set y_vdd   139.2
+set y_row   121.8                        ;# NMOS centre line of the switch row
+set y_c2    131.7                        ;# lowest track of channel 2
+set y_vss   137.1                        ;# TopMetal1 rails
+set y_vdd   140.8
 set x0_ota  -38.0                        ;# amplifier's west edge
-set y0_ota  168.5                        ;# amplifier's centre line
+set y0_ota  170.1                        ;# amplifier's centre line
 set x_west  -78.0                        ;# reset short of the virtual grounds
 set x_east  -32.0                        ;# first switch of the east row
 
 # channel 1: west nets and east nets share levels, their spans never meet;
-# level 3 is a second vcmi track, so that xn and xp each run between vcmi
-# and the other virtual ground
+# levels 2 and 4 are vcmi shields, so that xn and xp each run between two
+# vcmi tracks
 set c1 {
-    vcmi 0  xn 1  xp 2  tin_p 4  tin_n 5  tt1_p 6  tt1_n 7  t21_p 8  t21_n 9
-    tst_p 10  tst_n 11
+    vcmi 0  xn 1  xp 3  tin_p 5  tin_n 6  tt1_p 7  tt1_n 8  t21_p 9  t21_n 10
+    tst_p 11  tst_n 12
     bin_p 0  bin_n 1  bt1_p 2  bt1_n 3  b21_p 4  b21_n 5  bst_p 6  bst_n 7
     inp 8  inn 9  outn 10  outp 11  v2p 12  v2n 13  trefn 14  trefp 15  vcm 16
     vrefp 17  vrefn 18  v3p 19  v3n 20
-    p1 21  p2 22  step 23  stepb 24  rst 25
+    p1 21  p2 22  step 23  stepb 24  rst 25  t1 26  t2 27
 }
-set c2 {p1e 0  p2e 1  p1b 0  p2b 1  step 2  stepb 3  rstb 4}
+set c2 {
+    p1e 0  p2e 1  t1e 2  t2e 3
+    p1b 0  p2b 1  step 2  stepb 3  rstb 4  t1b 5  t2b 6
+}
 
 proc track_y {channel net} {
     set base [expr {$channel == 1 ? $::y_c1 : $::y_c2}]
@@ -159,19 +162,17 @@ set top_switches {
     tin_n xp tv  tin_n xp tc  tt1_n xp tv  tt1_n xp tc
     t21_n xp tv  t21_n xp tc  tst_n xp tv  tst_n xp tc
 }
+set test_phases {tc t2e tv t1e}
 set x [expr {$x_west + 4.0}]
 set i 0
 foreach {top vg kind} $top_switches {
     set inst xsn[incr i]
     place $inst sw_n $x $y_row
     drop 1 $top {*}[at $inst a] 2
-    if {$kind eq "tc"} {
-        drop 1 vcmi {*}[at $inst b] 2
-        drop 2 p2e {*}[at $inst on] 2
-    } else {
-        drop 1 $vg {*}[at $inst b] 2
-        drop 2 p1e {*}[at $inst on] 2
-    }
+    set phase [expr {$kind eq "tc" ? "p2e" : "p1e"}]
+    if {[string match tst_* $top]} { set phase [dict get $test_phases $kind] }
+    drop 1 [expr {$kind eq "tc" ? "vcmi" : $vg}] {*}[at $inst b] 2
+    drop 2 $phase {*}[at $inst on] 2
     set x_last_n $x
     set x [expr {$x + 2.0}]                       ;# rings coincide
 }
@@ -191,8 +192,8 @@ rings_to_rails $x_west
 set gates {
     xrfp  vrefp trefp step  stepb
     xrcp  vcm   trefp stepb step
-    xstp1 trefn bst_p p1    p1b
-    xstp2 vcm   bst_p p2    p2b
+    xstp1 trefn bst_p t1    t1b
+    xstp2 vcm   bst_p t2    t2b
     x21p1 v2p   b21_p p1    p1b
     x21p2 vcm   b21_p p2    p2b
     xt1p1 outn  bt1_p p2    p2b
@@ -206,8 +207,8 @@ set gates {
     xt1n1 outp  bt1_n p2    p2b
     x21n2 vcm   b21_n p2    p2b
     x21n1 v2n   b21_n p1    p1b
-    xstn2 vcm   bst_n p2    p2b
-    xstn1 trefp bst_n p1    p1b
+    xstn2 vcm   bst_n t2    t2b
+    xstn1 trefp bst_n t1    t1b
     xrcn  vcm   trefn stepb step
     xrfn  vrefn trefn step  stepb
 }
@@ -251,7 +252,7 @@ rect m5 [expr {$x1_ota - 2.0}] $y_vss $x1_ota [expr {$yb_ota + 1.0}]
 via [expr {$x1_ota - 1.0}] $y_vss 5 6 1.0 1.0
 
 # virtual grounds: Metal4 up beside the switch row to pads at the inputs
-foreach {net pin dx} {xp inp 1.5 xn inn 2.5} {
+foreach {net pin dx} {xp inp 1.5 xn inn 3.5} {
     set xv [expr {$x0_ota - $dx}]
     set yp [lindex [at xota $pin] 1]
     set ty [track_y 1 $net]
@@ -261,9 +262,10 @@ foreach {net pin dx} {xp inp 1.5 xn inn 2.5} {
     set pad($net) [list [expr {$xv - 0.2}] [expr {$yp - 0.2}] [expr {$xv + 0.2}] [expr {$yp + 0.2}]]
 }
 
-# Both virtual-ground tracks span the same length between the two vcmi
-# tracks, joined at the west end, and their Metal4 risers run between two
-# vcmi shields, so that xn and xp see equal capacitance to every quiet net.
+# Both virtual-ground tracks span the same length, each between two vcmi
+# tracks joined at the west end, and their Metal4 risers run between vcmi
+# shields, one of them between the two, so that xn and xp see equal
+# capacitance to every quiet net and little to each other.
 # A difference turns the common-mode step of the virtual grounds between
 # the phases into a differential charge on the integrating capacitors.
 set vg_xs [lsort -real [concat [dict get $span "1 xn"] [dict get $span "1 xp"]]]
@@ -273,14 +275,17 @@ foreach net {xn xp} { reach 1 $net $vg_west; reach 1 $net $vg_east }
 set x_join [expr {$vg_west - 1.0}]
 reach 1 vcmi $x_join
 reach 1 vcmi $vg_east
-set y_shield [expr {$y_c1 + 3 * $pitch}]
 set x_shield_east [expr {$x0_ota - 0.5}]
-hwire m3 $y_shield [expr {$x_join - 0.2}] [expr {$x_shield_east + 0.2}] 0.4
+foreach level {2 4} {
+    set y_shield [expr {$y_c1 + $level * $pitch}]
+    hwire m3 $y_shield [expr {$x_join - 0.2}] [expr {$x_shield_east + 0.2}] 0.4
+    via $x_join $y_shield 2 3
+}
 vwire m2 $x_join [track_y 1 vcmi] $y_shield 0.2
 via $x_join [track_y 1 vcmi] 2 3
-via $x_join $y_shield 2 3
 set y_shield_top [expr {min([lindex $pad(xp) 1], [lindex $pad(xn) 1]) - 1.0}]
-foreach xs [list $x_shield_east [expr {$x0_ota - 3.5}]] {
+foreach dx {0.5 2.5 4.5} {
+    set xs [expr {$x0_ota - $dx}]
     vwire m4 $xs $y_shield $y_shield_top 0.3
     via $xs $y_shield 3 4
 }
@@ -377,6 +382,12 @@ track_pin p2   [incr i] 1 p2
 track_pin p2b  [incr i] 2 p2b
 track_pin p1e  [incr i] 2 p1e
 track_pin p2e  [incr i] 2 p2e
+track_pin t1   [incr i] 1 t1
+track_pin t1b  [incr i] 2 t1b
+track_pin t2   [incr i] 1 t2
+track_pin t2b  [incr i] 2 t2b
+track_pin t1e  [incr i] 2 t1e
+track_pin t2e  [incr i] 2 t2e
 track_pin rst  [incr i] 1 rst
 track_pin rstb [incr i] 2 rstb
 track_pin step [incr i] 1 step

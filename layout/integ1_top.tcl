@@ -28,7 +28,7 @@ hwire m3 $y [expr {$x1 + 0.9}] $x2 0.3
 set layers {
     inp m3 inn m3 v2p m3 v2n m3 v3p m3 v3n m3 vrefp m3 vrefn m3 outp m3 outn m3
     vcm m3 vcmi m3 vbp m4 vbpc m4 vbnc m4 vbn m2 p1 m3 p1b m3 p2 m3 p2b m3
-    p1e m3 p2e m3 rst m3 rstb m3 step m3 stepb m3 vdd m6 vss m6
+    p1e m3 p2e m3 t1 m3 t1b m3 t2 m3 t2b m3 t1e m3 t2e m3 rst m3 rstb m3 step m3 stepb m3 vdd m6 vss m6
 }
 set i 0
 foreach {name layer} $layers {
