@@ -28,19 +28,19 @@ set caps {ci1 cin ct1 c21 cf1 ctest}
 # (n, c = 1..5). A name ending in ^ is a unit joined on both plates to its
 # neighbour toward the band, one ending in v to its neighbour away from it.
 #
-# The p half's integrating capacitor lies next to the band with the test
-# capacitor above it, and the n half's lies at the top with the source
-# termination below it. The test capacitor's top plate stays on vcmi while
-# the filter runs, so its n row is the one that crosses the p integrating
-# capacitor nearest the band.
+# The p half's integrating capacitor lies next to the band and the n half's
+# at the top, with the source termination's row between them. Each row of
+# one half's integrating capacitor faces, across the centre, a row of a
+# branch capacitor whose other half faces the other integrating capacitor,
+# so that xn and xp couple alike to every branch's top plate.
 set quadrant_p {
     2 {ci1    ci1   ci1   ci1   ci1}
     3 {ci1    ci1   ci1   ci1   ci1}
     4 {ci1    ci1   ci1   ci1   ci1}
-    5 {ctest  ctest ctest ctest ci1^}
-    6 {ctest^ cin   cin   cin   cin}
-    7 {c21    cin^  c21   c21   c21}
-    8 {ct1    ct1   ct1   ct1   c21^}
+    5 {ct1    ct1   ct1   ct1   ci1^}
+    6 {c21    c21   c21   c21   c21}
+    7 {cin    cin   cin   cin   cin}
+    8 {ctest  ctest ctest ctest ctest}
 }
 set quadrant_n {
     2 {ctest  ctest ctest ctest ctest}
@@ -406,8 +406,12 @@ foreach k {-8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8} {
 # ----------------------------------------------------------------------------
 # Numbered in the order of the subcircuit line: ci1_pt ci1_pb ci1_nt ...
 # Each bus line runs from its lowest track up to the top edge, since every
-# micron of a virtual-ground or output line slows integrator 1.
+# micron of a virtual-ground or output line slows integrator 1. The four
+# virtual-ground lines all reach the lowest of their tracks, because the n
+# half's integrating capacitor reaches further down than the p half's and
+# the two virtual grounds must see the same capacitance to vss.
 
+set vg_low [tcl::mathfunc::min {*}[concat {*}[lmap net {ci1_p ci1_n} {dict get $reach_top $net}]]]
 set index 1
 foreach cap $caps {
     foreach half {p n} {
@@ -415,6 +419,7 @@ foreach cap $caps {
         set xw [dict get $west_x $net]
         set xe [dict get $east_x $net]
         set yw [expr {[tcl::mathfunc::min {*}[dict get $reach_top $net]] - 1.0}]
+        if {$net in {ci1_p ci1_n}} { set yw [expr {$vg_low - 1.0}] }
         set ye [expr {[tcl::mathfunc::min {*}[dict get $reach_bottom $net]] - 0.5}]
         paint_box m5 [expr {$xw - 0.4}] $yw [expr {$xw + 0.4}] $y_top
         paint_box m3 [expr {$xe - 0.3}] $ye [expr {$xe + 0.3}] $y_top
