@@ -49,9 +49,12 @@ module seq (
         end
 
         // integrator reset
+        // step_en rises in the last reset clock, because the clock generator
+        // registers it one edge later, as the first step period begins.
         RESET: begin
           if (!test) begin
             state   <= LEAVE;
+            step_en <= 1'b0;
             rst_int <= 1'b0;
           end else if (count == RESET_CLOCKS - 1) begin
             state   <= STEP;
@@ -60,6 +63,8 @@ module seq (
             step_en <= 1'b1;
           end else begin
             count <= count + 1'b1;
+            if (count == RESET_CLOCKS - 2)
+              step_en <= 1'b1;
           end
         end
 

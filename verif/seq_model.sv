@@ -17,7 +17,10 @@ module seq_model (
 );
 
   // Edges of a cycle, counted from the edge that accepts test (edge 1)
+  // step_en leads the first step period by one edge, since the clock
+  // generator registers it
   localparam int RESET_LAST = 4;
+  localparam int STEP_EN    = RESET_LAST;
   localparam int STEP_FIRST = RESET_LAST + 1;
   localparam int HOLD_EDGE  = STEP_FIRST + 63;
   localparam int READ_EDGE  = HOLD_EDGE + 2;
@@ -57,7 +60,7 @@ module seq_model (
   // outputs of the table
   always_comb begin
     rst_int = running && edge_number <= RESET_LAST;
-    step_en = running && edge_number >= STEP_FIRST;
+    step_en = running && edge_number >= STEP_EN;
     hold    = (running && edge_number >= HOLD_EDGE) || (leaving && held);
     mux_en  = running && edge_number >= READ_EDGE;
     mux_sel = (running || leaving) ? selected : 2'b00;

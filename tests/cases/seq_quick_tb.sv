@@ -24,20 +24,23 @@ module seq_quick_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // clock generator model
-  // Phases run in a period only while its registered hold is low.
+  // Phases run in a period only while its registered hold is low, and the
+  // test phases only while its registered step is high.
   logic clkgen_hold = 1'b0;
+  logic clkgen_step = 1'b0;
   int   pulses_stepping;
 
   always @(posedge clk) begin
     edges++;
     clkgen_hold <= hold;
+    clkgen_step <= step_en;
   end
 
   always @(negedge clk) begin
-    if (!clkgen_hold && step_en)
+    if (!clkgen_hold && clkgen_step)
       pulses_stepping++;
-    if (step_en && rst_int)
-      fail("step_en and rst_int both high");
+    if (clkgen_step && rst_int)
+      fail("test phases running with rst_int high");
   end
 
   // checks
@@ -87,14 +90,14 @@ module seq_quick_tb;
 
     @(posedge step_en);
     step_rise = edges;
-    if (step_rise - start != 4)
-      fail($sformatf("reset lasted %0d clocks", step_rise - start));
-    if (rst_int)
-      fail("rst_int still high with step_en");
+    if (step_rise - start != 3)
+      fail($sformatf("step_en rose %0d edges into the reset", step_rise - start));
+    if (!rst_int)
+      fail("step_en rose after the reset");
 
     @(posedge hold);
     hold_rise = edges;
-    if (hold_rise - step_rise != 63)
+    if (hold_rise - step_rise != 64)
       fail($sformatf("hold rose %0d edges after step_en", hold_rise - step_rise));
 
     @(posedge mux_en);
