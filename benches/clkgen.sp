@@ -1,4 +1,4 @@
-clkgen: phases, early phases, complements and registered hold
+clkgen: phases, early phases, complements, test phases and registered hold
 * ============================================================================
 * clkgen.sp  -  two-phase clock generator timing and hold testbench
 * ============================================================================
@@ -6,10 +6,14 @@ clkgen: phases, early phases, complements and registered hold
 .options num_threads=1 method=gear reltol=1e-4
 
 .param cload    = 0.6p
+.param tload    = 0.1p
+.param hdload   = 0.2p
 .param period   = 250n
 .param start    = 2u
 .param hold_on  = {start + 3*period + 40n}
 .param hold_off = {start + 6*period + 40n}
+.param step_on  = {start + period + 40n}
+.param step_off = {start + 5*period + 40n}
 
 .csparam vsup      = {vdd}
 .csparam t_begin   = {start + period - 50n}
@@ -19,8 +23,10 @@ clkgen: phases, early phases, complements and registered hold
 .csparam t_release = {start + 7*period}
 
 * ----------------------------------------------------------------------------
-* Supply, clock and hold
+* Supply, clock, step and hold
 * ----------------------------------------------------------------------------
+* step falls one period before hold, in the sequencer's order of exit, so the
+* step register clears while the phases are still held.
 
 vd      vdd       0      pwl(0 0 {start} {vdd})
 vclk    clk_src   0      pulse(0 {vdd} {start} 1n 1n {period/2 - 1n} {period})
@@ -28,12 +34,16 @@ rclk    clk_src   clk    50
 vhold   hold_src  0      pwl(0 0 {hold_on} 0 {hold_on + 1n} {vdd} {hold_off} {vdd} {hold_off + 1n} 0)
 rhold   hold_src  hold_in 500
 xhold   hold      hold_in vdd    0       sg13g2_buf_1
+vstep   step_src  0      pwl(0 0 {step_on} 0 {step_on + 1n} {vdd} {step_off} {vdd} {step_off + 1n} 0)
+rstep   step_src  step_in 500
+xstep   step      step_in vdd    0       sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Clock generator and line loads
 * ----------------------------------------------------------------------------
 
-xclk    clk hold p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clkgen
+xclk    clk hold step p1 p1b p2 p2b p1e p1eb p2e p2eb
++       t1 t1b t2 t2b t1e t2e hd hdb vdd 0 clkgen
 
 cp1     p1        0      {cload}
 cp1b    p1b       0      {cload}
@@ -43,13 +53,24 @@ cp1e    p1e       0      {cload}
 cp1eb   p1eb      0      {cload}
 cp2e    p2e       0      {cload}
 cp2eb   p2eb      0      {cload}
+ct1     t1        0      {tload}
+ct1b    t1b       0      {tload}
+ct2     t2        0      {tload}
+ct2b    t2b       0      {tload}
+ct1e    t1e       0      {tload}
+ct2e    t2e       0      {tload}
+chd     hd        0      {hdload}
+chdb    hdb       0      {hdload}
 
 .save v(clk) v(hold) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) i(vd)
++ v(step) v(t1) v(t2) v(t1e) v(t2e) v(hd) v(hdb)
 .tran 0.2n 4.3u uic
 
 .control
 set num_threads=1
 run
+wrdata clkgen_test.txt v(clk) v(step) v(hold) v(p1) v(p2) v(p1e) v(p2e)
++ v(t1) v(t2) v(t1e) v(t2e) v(hd) v(hdb)
 
 * ----------------------------------------------------------------------------
 * Crossing times

@@ -21,11 +21,12 @@ vss   vss   0     0
 vcms  vcms  vss   pwl(0 0 2u {vdd/2})
 rvcm  vcms  vcm   200
 iref  vdd   iref  pwl(0 0 2u 10u)
-rref  vdd   iref  1meg
+rref  iref  vss   100meg
 vclk  clks  vss   pulse(0 {vdd} 2u 1n 1n 124n 250n)
 rclk  clks  clk   50
 xbias iref vbp vbpc vbnc vbn vcmi vdd vss                       bias_casc
-xclk  clk vss p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss           clkgen
+xclk  clk vss step p1 p1b p2 p2b p1e p1eb p2e p2eb
++     t1 t1b t2 t2b t1e t2e hd hdb vdd vss                       clkgen
 
 * stepped inputs, differential about vcm, each through 500 ohm
 .param ta = {t0 + 4*tp} tb = {t0 + 34*tp} tc = {t0 + 12*tp} td = {t0 + 20*tp} te = {t0 + 24*tp}
@@ -47,7 +48,8 @@ r3n   v3ns  v3n   500
 rrp   vrps  vrefp 200
 rrn   vrns  vrefn 200
 
-* test step from period 28, reset never
+* test step from period 28, reset never. clkgen registers step at the edge
+* after it rises, so the first test transfer is in the next phase 1.
 vstp  stps  vss   pwl(0 0 {t0 + 28*tp} 0 {t0 + 28*tp + 1n} {vdd})
 vstb  stbs  vss   pwl(0 0 2u {vdd} {t0 + 28*tp} {vdd} {t0 + 28*tp + 1n} 0)
 rstp  stps  step  500
@@ -57,7 +59,8 @@ vrsb  rstb  vss   pwl(0 0 2u {vdd})
 
 * integrator 1
 xi1   inp inn v2p v2n v3p v3n vrefp vrefn v1p v1n vcm vcmi
-+     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst rstb step stepb vdd vss integ1_top
++     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e t1 t1b t2 t2b t1e t2e
++     rst rstb step stepb vdd vss integ1_top
 
 * V1 loads: integrator 2's sampling branch, integrator 3's feedthrough, test multiplexer
 x12p  v1n  b12p t12p vcmi vcm vcmi p2 p2b p1 p1b p1e p2e vdd vss branch

@@ -56,7 +56,7 @@ vms1  ms1   vss   {sel == 1 ? 0 : vdd}
 
 * integrators as in the ladder
 xi1   inp inn v2p v2n v3p v3n vrefp vrefn v1p v1n vcm vcmi
-+     vbp vbpc vbnc vbn p1 p1b p2 p2b p1 p2 rst rstb step stepb
++     vbp vbpc vbnc vbn p1 p1b p2 p2b p1 p2 vss vdd hdb hd vss hdb rst rstb step stepb
 +     x1p x1n x1po x1no cm1f cm1o vdd vss integ1
 xi2   v1p v1n v3p v3n v2p v2n vcm vcmi
 +     vbp vbpc vbnc vbn p1 p1b p2 p2b p1 p2 rst rstb

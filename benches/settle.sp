@@ -20,7 +20,8 @@
 xbb   iref2 bvbp bvbpc bvbnc bvbn bvcmi vdd vss             bias_casc
 ib2   vdd   iref2 pwl(0 0 2u 10u)
 rb2   vdd   iref2 1meg
-xbc   clk2 vss q1 q1b q2 q2b q1e q1eb q2e q2eb vdd vss      clkgen
+xbc   clk2 vss vss q1 q1b q2 q2b q1e q1eb q2e q2eb
++     qt1 qt1b qt2 qt2b qt1e qt2e qhd qhdb vdd vss            clkgen
 vclk2 clk2s vss   pulse(0 {vdd} 2u 1n 1n 124n 250n)
 rclk2 clk2s clk2  50
 

@@ -16,6 +16,7 @@ FLOOR      = 5e-3
 TRANSFERS  = 64
 VG_SHARE   = 0.1
 VG_LEAD    = 1e-9
+SETTLED_BY = 100e-9
 
 # columns of the waveform file, in the order that the deck writes them
 VECTORS = {
@@ -33,6 +34,8 @@ VECTORS = {
     "out1":   "v(xl.v1p)-v(xl.v1n)",
     "out2":   "v(xl.v2p)-v(xl.v2n)",
     "out3":   "v(outp)-v(outn)",
+    "test1":  "v(xl.t1)",
+    "test2":  "v(xl.t2)",
 }
 WAVEFORMS = "cycle.txt"
 
@@ -65,20 +68,19 @@ def cycles(time, test, level, count):
 
 
 def judge_cycle(time, waves, start, end, level):
-    p1_falls = measure.crossings(time, waves["phase1"], level, rising=False)
     p2_falls = measure.crossings(time, waves["phase2"], level, rising=False)
-    inside = p1_falls[(p1_falls > start) & (p1_falls < end)]
-    if len(inside) == 0:
-        raise measure.MeasureError("no phase 1 inside a test cycle")
-    step_at_fall = measure.sample(time, waves["step"], inside) > level
-    transfers = int(step_at_fall.sum())
+
+    # each pulse of t1 that ends inside the cycle is one charge transfer
+    t1_falls = measure.crossings(time, waves["test1"], level, rising=False)
+    transfer_ends = t1_falls[(t1_falls > start) & (t1_falls < end)]
+    transfers = len(transfer_ends)
 
     # the stop is the end of the period of the 64th transfer; a clock that
     # runs on shows as more transfers and as pulses after the stop
     if transfers == 0:
         raise measure.MeasureError("no charge transfer in a test cycle")
-    last_p1 = inside[step_at_fall][min(transfers, TRANSFERS) - 1]
-    stop_candidates = p2_falls[p2_falls > last_p1]
+    last_transfer = transfer_ends[min(transfers, TRANSFERS) - 1]
+    stop_candidates = p2_falls[p2_falls > last_transfer]
     if len(stop_candidates) == 0:
         raise measure.MeasureError("no phase 2 after the last charge transfer")
     stop = stop_candidates[0]
@@ -88,7 +90,7 @@ def judge_cycle(time, waves, start, end, level):
 
     # any phase that rises between the stop and the end of the cycle
     after = 0
-    for line in ("phase1", "phase2", "early1", "early2"):
+    for line in ("phase1", "phase2", "early1", "early2", "test1", "test2"):
         rises = measure.crossings(time, waves[line], level, rising=True)
         after += int(np.count_nonzero((rises > stop) & (rises < end)))
     return {
@@ -105,6 +107,24 @@ def held_direct(time, waves, read):
     """Differential outputs of the three integrators at the read."""
     at = np.array([read])
     return tuple(float(measure.sample(time, waves[f"out{n}"], at)[0]) for n in (1, 2, 3))
+
+
+def held_settling(time, waves, stop, read):
+    """Each integrator's largest distance from its level at the read, from SETTLED_BY after the stop.
+
+    Given in percent of that level.
+    """
+    inside = (time >= stop + SETTLED_BY) & (time <= read)
+    if not np.any(inside):
+        raise measure.MeasureError("no point between the settling instant and the read")
+    result = {}
+    for index in (1, 2, 3):
+        final = float(measure.sample(time, waves[f"out{index}"], np.array([read]))[0])
+        if abs(final) < 1e-3:
+            raise measure.MeasureError(f"integrator {index} holds {1e3 * final:.3g} mV, no level to settle to")
+        distance = np.abs(waves[f"out{index}"][inside] - final).max()
+        result[index] = 100.0 * float(distance) / abs(final)
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -174,6 +194,7 @@ def run_figures(folder, selected, params):
         "pulses_after_stop": cycle["pulses_after_stop"],
         "vg_error": vg_error,
         "vg_ratio": {index: abs(vg_error[index]) / bounds[index] for index in vg_error},
+        "settle_pct": held_settling(time, waves, cycle["stop"], cycle["read"]),
         "cpu_s": cpu_seconds(folder),
     }
 
@@ -198,6 +219,14 @@ def bench_figures(runs, simulated_us):
     for index in (1, 2, 3):
         result[f"vg_err_int{index}_mv"] = 1e3 * max(abs(run["vg_error"][index]) for run in runs)
     result["vg_err_max_ratio"] = max(ratio for run in runs for ratio in run["vg_ratio"].values())
+
+    # The routed integrator shares its charge with the tester's load when
+    # mux_en rises, so each integrator's settling comes from the two runs
+    # that leave it unrouted.
+    for index in (1, 2, 3):
+        result[f"held_settle_int{index}_pct"] = max(run["settle_pct"][index] for run in runs
+                                                    if run["selected"] != index)
+    result["held_settle_max_pct"] = max(result[f"held_settle_int{index}_pct"] for index in (1, 2, 3))
 
     result["speed_s_per_us"] = sum(run["cpu_s"] for run in runs) / (len(runs) * simulated_us)
     for name, value in result.items():

@@ -7,13 +7,16 @@
 *   direct (x in p1)                   adds    -C/Ci (x - vcm)
 *   unswitched                         adds    -C/Ci dx
 * The test capacitor and its switches, and the reset shorts, are part of
-* the cell, so the drawn integrator carries them too. The cell is drawn, so
+* the cell, so the drawn integrator carries them too. The test branch runs
+* on clkgen's test phases, which keep its top plate on vcmi and its bottom
+* plate on vcm until the registered step, so that it does not load xn and xp
+* in normal operation. The cell is drawn, so
 * it has no estimated wire loads: its extracted netlist carries the real ones.
 * The loop-break pairs (xp and xpo, xn and xno, cmf and cmo) stay apart here
 * so that the loop bench can break them; integ1_top joins them.
 
 .subckt integ1 inp inn v2p v2n v3p v3n vrefp vrefn outp outn vcm vcmi
-+ vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst rstb step stepb xp xn xpo xno cmf cmo vdd vss
++ vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e t1 t1b t2 t2b t1e t2e rst rstb step stepb xp xn xpo xno cmf cmo vdd vss
 
 * amplifier
 xota  xpo xno outp outn cmo vbp vbpc vbnc vbn vdd vss           ota_fc
@@ -39,9 +42,9 @@ xt1n  outp bt1_n tt1_n xp vcm vcmi p2 p2b p1 p1b p2e p1e vdd vss branch_sw
 x21p  v2p  b21_p t21_p xn vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch_sw
 x21n  v2n  b21_n t21_n xp vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch_sw
 
-* test charge step, direct; vref or vcm chosen by step
-xstp  trefn bst_p tst_p xn vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch_sw
-xstn  trefp bst_n tst_n xp vcm vcmi p1 p1b p2 p2b p2e p1e vdd vss branch_sw
+* test charge step, direct, on the test phases; vref or vcm chosen by step
+xstp  trefn bst_p tst_p xn vcm vcmi t1 t1b t2 t2b t2e t1e vdd vss branch_sw
+xstn  trefp bst_n tst_n xp vcm vcmi t1 t1b t2 t2b t2e t1e vdd vss branch_sw
 xrfp  vrefp trefp step  stepb vdd vss                         sw_tg
 xrcp  vcm   trefp stepb step  vdd vss                         sw_tg
 xrfn  vrefn trefn step  stepb vdd vss                         sw_tg
@@ -54,10 +57,10 @@ xrsx  xp   xn   rst rstb vdd vss                              sw_tg
 .ends integ1
 
 .subckt integ1_top inp inn v2p v2n v3p v3n vrefp vrefn outp outn vcm vcmi
-+ vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst rstb step stepb vdd vss
++ vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e t1 t1b t2 t2b t1e t2e rst rstb step stepb vdd vss
 
 * integrator with its three straps
 xi    inp inn v2p v2n v3p v3n vrefp vrefn outp outn vcm vcmi
-+     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst rstb step stepb
++     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e t1 t1b t2 t2b t1e t2e rst rstb step stepb
 +     xp xn xp xn cm cm vdd vss integ1
 .ends integ1_top

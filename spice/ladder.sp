@@ -7,7 +7,8 @@
 
 * bias and clocks
 xbias iref vbp vbpc vbnc vbn vcmi vdd vss                       bias_casc
-xclk  clk hold p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss          clkgen
+xclk  clk hold step_en p1 p1b p2 p2b p1e p1eb p2e p2eb
++     t1 t1b t2 t2b t1e t2e hd hdb vdd vss                       clkgen
 
 * control complements
 xirst rstb  rst_int vdd vss                                     sg13g2_inv_1
@@ -15,8 +16,8 @@ xistp stepb step_en vdd vss                                     sg13g2_inv_1
 
 * integrators
 xi1   inp inn v2p v2n outp outn vrefp vrefn v1p v1n vcm vcmi
-+     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst_int rstb step_en stepb
-+     vdd vss integ1_top
++     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e t1 t1b t2 t2b t1e t2e
++     rst_int rstb step_en stepb vdd vss integ1_top
 xi2   v1p v1n outp outn v2p v2n vcm vcmi
 +     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst_int rstb
 +     x2p x2n x2p x2n cm2 cm2 vdd vss integ2

@@ -223,7 +223,7 @@ def test_integrator_error_known_residual():
 # ----------------------------------------------------------------------------
 
 def _test_cycle(pulses_with_step, runs_on=False, step=0.5e-9):
-    """One test cycle: step_en high from period 0; the clock stops after the given count.
+    """One test cycle: step registered from period 0; the clock stops after the given count.
 
     Early phases fall 2 ns ahead of their phases. Each virtual ground ramps
     with time and jumps by 10 mV for 5 ns after every early-phase fall, so a
@@ -247,6 +247,7 @@ def _test_cycle(pulses_with_step, runs_on=False, step=0.5e-9):
         "pins": np.full_like(time, 0.2), "vref": np.full_like(time, 0.4),
         "vg1": 1e-3 * ramp + kick, "vg2": 2e-3 * ramp + kick, "vg3": -1e-3 * ramp - kick,
         "out1": np.full_like(time, 0.21), "out2": np.full_like(time, 0.22), "out3": np.full_like(time, 0.23),
+        "test1": phase1.copy(), "test2": phase2.copy(),
     }
     assert list(waves) == list(testmode_post.VECTORS)
     return time, waves
@@ -261,6 +262,35 @@ def test_testmode_counts_transfers():
     assert cycle["read"] == pytest.approx(cycle["stop"] + 2e-6)
     short = testmode_post.judge_cycle(time, _test_cycle(63)[1], 0.0, 21.9e-6, 0.6)
     assert short["transfers"] == 63
+
+
+def test_testmode_counts_the_test_phase():
+    # the test phases start one period late, as when step is registered an
+    # edge after the first step period begins: phase 1 still runs 64 times
+    time, waves = _test_cycle(64)
+    late = time >= PERIOD
+    waves["test1"] = waves["phase1"] * late
+    waves["test2"] = np.where(late, waves["phase2"], 1.2)
+    cycle = testmode_post.judge_cycle(time, waves, 0.0, 21.9e-6, 0.6)
+    assert cycle["transfers"] == 63
+    assert cycle["stop"] == pytest.approx(63 * PERIOD + 245e-9, abs=1e-9)
+
+
+def test_testmode_test_phase_after_stop():
+    time, waves = _test_cycle(64)
+    extra = (time > 17e-6) & (time < 17.1e-6)
+    waves["test2"] = np.where(extra, 1.2, waves["test2"])
+    assert testmode_post.judge_cycle(time, waves, 0.0, 21.9e-6, 0.6)["pulses_after_stop"] == 1
+    waves["test1"] = np.where(extra, 1.2, waves["test1"])
+    cycle = testmode_post.judge_cycle(time, waves, 0.0, 21.9e-6, 0.6)
+    assert cycle["transfers"] == 65 and cycle["pulses_after_stop"] == 2
+
+
+def test_testmode_needs_the_test_phase():
+    time, waves = _test_cycle(64)
+    waves["test1"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        testmode_post.judge_cycle(time, waves, 0.0, 21.9e-6, 0.6)
 
 
 def test_testmode_clock_not_held():
@@ -284,6 +314,29 @@ def test_testmode_counts_cycles():
 def test_testmode_reads_outputs_directly():
     time, waves = _test_cycle(64)
     assert testmode_post.held_direct(time, waves, 17e-6) == pytest.approx((0.21, 0.22, 0.23))
+
+
+def test_held_settling_known_answer():
+    # integrator 1 decays to 0.2 V with 20 ns, so it is 0.2 exp(-5) high at
+    # 100 ns; integrator 2 rings once at 150 ns; integrator 3 never moves
+    time, waves = _test_cycle(64)
+    stop, read = 16e-6, 18e-6
+    after = np.clip(time - stop, 0.0, None)
+    waves["out1"] = 0.2 * (1.0 + np.exp(-after / 20e-9))
+    waves["out2"] = np.where(np.abs(time - stop - 150e-9) < 1e-9, 0.2 * 1.003, 0.2)
+    settled = testmode_post.held_settling(time, waves, stop, read)
+    assert settled[1] == pytest.approx(100.0 * np.exp(-5.0), rel=1e-3)
+    assert settled[2] == pytest.approx(0.3, rel=1e-6)
+    assert settled[3] == 0.0
+
+
+def test_held_settling_needs_a_level():
+    time, waves = _test_cycle(64)
+    waves["out2"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        testmode_post.held_settling(time, waves, 16e-6, 18e-6)
+    with pytest.raises(measure.MeasureError):
+        testmode_post.held_settling(time, _test_cycle(64)[1], 16e-6, 16e-6 + 50e-9)
 
 
 def test_vg_errors_at_last_integrating_edge():
@@ -323,9 +376,10 @@ def test_vg_bounds_from_switched_capacitors():
     assert low[1] == pytest.approx(0.5e-3) and low[2] == pytest.approx(1.0e-3)
 
 
-def _run(selected, held, predicted, vg_error, vg_ratio, transfers=64, after=0, cpu=100.0):
+def _run(selected, held, predicted, vg_error, vg_ratio, transfers=64, after=0, cpu=100.0, settle=None):
     return {"selected": selected, "held": held, "predicted": predicted, "transfers": transfers,
-            "pulses_after_stop": after, "vg_error": vg_error, "vg_ratio": vg_ratio, "cpu_s": cpu}
+            "pulses_after_stop": after, "vg_error": vg_error, "vg_ratio": vg_ratio, "cpu_s": cpu,
+            "settle_pct": settle or {1: 0.0, 2: 0.0, 3: 0.0}}
 
 
 def test_bench_figures_pick_worst_in_both_orders():
@@ -345,6 +399,21 @@ def test_bench_figures_pick_worst_in_both_orders():
         assert (figures["transfers_min"], figures["transfers_max"]) == (63, 64)
         assert figures["pulses_after_stop"] == 2
         assert figures["speed_s_per_us"] == pytest.approx(600.0 / 60.0)
+
+
+def test_bench_figures_held_settling_from_unrouted_runs():
+    # each run's routed integrator is the worst in it, and is left out
+    runs = [
+        _run(1, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 5.0, 2: 0.02, 3: 0.01}),
+        _run(2, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 0.04, 2: 5.0, 3: 0.03}),
+        _run(3, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 0.06, 2: 0.05, 3: 5.0}),
+    ]
+    for order in (runs, runs[::-1]):
+        figures = testmode_post.bench_figures(order, 20.0)
+        assert figures["held_settle_int1_pct"] == pytest.approx(0.06)
+        assert figures["held_settle_int2_pct"] == pytest.approx(0.05)
+        assert figures["held_settle_int3_pct"] == pytest.approx(0.03)
+        assert figures["held_settle_max_pct"] == pytest.approx(0.06)
 
 
 def test_bench_figures_need_each_integrator_once():
@@ -370,6 +439,7 @@ def test_run_figures_from_waveform_file(tmp_path):
     assert run["held"] == pytest.approx(0.2)
     assert run["predicted"] == pytest.approx(ldi.held_levels(ldi.design(), 0.4)[1])
     assert run["transfers"] == 64 and run["cpu_s"] == 30
+    assert run["settle_pct"] == {1: 0.0, 2: 0.0, 3: 0.0}
 
     # the prediction follows the run's own capacitors
     larger = ldi.RatioTable(**(ldi.design().capacitors() | {"ctest": 1.02 * ldi.design().ctest}))
