@@ -7,7 +7,10 @@
 *   direct (x in p1)                   adds    -C/Ci (x - vcm)
 *   unswitched                         adds    -C/Ci dx
 * The test capacitor and its switches, and the reset shorts, are part of
-* the cell, so the drawn integrator carries them too. The cell is drawn, so
+* the cell, so the drawn integrator carries them too. The test branch runs
+* on clkgen's test phases, which keep its top plate on vcmi and its bottom
+* plate on vcm until the registered step, so that it does not load xn and xp
+* in normal operation. The cell is drawn, so
 * it has no estimated wire loads: its extracted netlist carries the real ones.
 * The loop-break pairs (xp and xpo, xn and xno, cmf and cmo) stay apart here
 * so that the loop bench can break them; integ1_top joins them.
