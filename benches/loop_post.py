@@ -11,7 +11,12 @@ from post_common import main, measure
 INTEGRATING = {1: 1, 2: 2, 3: 1}
 
 
+# hold cases: file tag and figure suffix, test pins apart and routed
+HOLD = {"h0": "hold", "h1": "hold_pins"}
+
+
 def margin(folder, phase, integrator, mode):
+    """Phase margin and crossover of one loop; phase is 1, 2 or a hold tag."""
     runs = []
     for run in (1, 2):
         freq, (vx, ix) = measure.read_wrdata_complex(
@@ -38,8 +43,21 @@ def figures(folder):
             (cm_pm, _), _ = margin(folder, phase, integrator, 1)
             common[f"int{integrator}_phase{phase}"] = cm_pm
             result[f"cm_pm_int{integrator}_phase{phase}_deg"] = cm_pm
+
+    held = {}
+    for tag, case in HOLD.items():
+        for integrator in (1, 2, 3):
+            (pm, fc), _ = margin(folder, tag, integrator, 0)
+            held[f"int{integrator}_{case}"] = pm
+            result[f"pm_int{integrator}_{case}_deg"] = pm
+            result[f"fc_int{integrator}_{case}_mhz"] = fc / 1e6
+            (cm_pm, _), _ = margin(folder, tag, integrator, 1)
+            common[f"int{integrator}_{case}"] = cm_pm
+            result[f"cm_pm_int{integrator}_{case}_deg"] = cm_pm
+
     result["pm_phase1_deg"] = measure.worst(differential[1], lowest=True)[1]
     result["pm_phase2_deg"] = measure.worst(differential[2], lowest=True)[1]
+    result["pm_hold_deg"] = measure.worst(held, lowest=True)[1]
     result["cm_pm_deg"] = measure.worst(common, lowest=True)[1]
     result["crossover_min_mhz"] = measure.worst(crossovers, lowest=True)[1]
     return result

@@ -24,6 +24,11 @@ xi3   v2p v2n v1p v1n outp outn vcm vcmi
 +     vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e rst_int rstb
 +     x3p x3n x3p x3n cm3 cm3 vdd vss integ3
 
+* hold damping, closed while every phase is held
+xd1   v1p v1n vcm hd hdb vdd vss                                hold_damp
+xd2   v2p v2n vcm hd hdb vdd vss                                hold_damp
+xd3   outp outn vcm hd hdb vdd vss                              hold_damp
+
 * test multiplexer
 xmux  mux_en msel0 msel1 v1p v1n v2p v2n outp outn vcm atp atn vdd vss testmux
 

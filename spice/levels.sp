@@ -9,4 +9,5 @@
 .include $ROOT/spice/integ1.sp
 .include $ROOT/spice/integ2.sp
 .include $ROOT/spice/integ3.sp
+.include $ROOT/spice/hold_damp.sp
 .include $ROOT/spice/ladder.sp

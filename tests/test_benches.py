@@ -388,13 +388,14 @@ def test_run_figures_missing_file(tmp_path):
 
 def test_command_levels_leave_out_netlist_cells(tmp_path):
     every = [path.name for path in post_common.level_files()]
-    assert every == ["branch_sw.sp", "branch.sp", "integ1.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
+    assert every == ["branch_sw.sp", "branch.sp", "integ1.sp", "integ2.sp", "integ3.sp",
+                     "hold_damp.sp", "ladder.sp"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ota_fc a b\n.ends\n")
     assert [path.name for path in post_common.command_levels(netlist)] == every
     netlist.write_text(".subckt ota_fc a b\n.ends\n.SUBCKT INTEG1 a b\n.ends\n")
     assert [path.name for path in post_common.command_levels(netlist)] == [
-        "branch_sw.sp", "branch.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
+        "branch_sw.sp", "branch.sp", "integ2.sp", "integ3.sp", "hold_damp.sp", "ladder.sp"]
 
 
 def test_command_levels_keep_loaded_branch(tmp_path):
@@ -403,7 +404,7 @@ def test_command_levels_keep_loaded_branch(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt branch_sw a b\n.ends\n.subckt integ1_top a b\n.ends\n")
     assert [path.name for path in post_common.command_levels(netlist)] == [
-        "branch.sp", "integ2.sp", "integ3.sp", "ladder.sp"]
+        "branch.sp", "integ2.sp", "integ3.sp", "hold_damp.sp", "ladder.sp"]
 
 
 def test_command_levels_missing_netlist(tmp_path):

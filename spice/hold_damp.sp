@@ -1,0 +1,18 @@
+* ============================================================================
+* hold_damp.sp  -  output damping load closed while held
+* ============================================================================
+* In hold every branch switch is open and the amplifier sees only its
+* feedback and wire capacitance. This load puts a series RC on each output
+* only then. The virtual ground floats, so the held charge stays on the
+* integrating capacitor and the output returns to its held level.
+
+.subckt hold_damp outp outn vcm hd hdb vdd vss
+
+* switches, about 1 to 4 kohm over the output range
+xswp  outp  dp    hd hdb vdd vss                               sw_tg
+xswn  outn  dn    hd hdb vdd vss                               sw_tg
+
+* capacitors, bottom plates on vcm
+xcp   dp    vcm   cap_cmim w=25.82u l=25.82u
+xcn   dn    vcm   cap_cmim w=25.82u l=25.82u
+.ends hold_damp
