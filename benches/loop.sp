@@ -28,7 +28,7 @@ vss   vss   0     0
 vcms  vcms  vss   {vdd/2}
 rvcm  vcms  vcm   200
 iref  vdd   iref  10u
-rref  vdd   iref  1meg
+rref  iref  vss   100meg
 vrps  vrps  vss   {vdd/2 + 0.2}
 vrns  vrns  vss   {vdd/2 - 0.2}
 rrp   vrps  vrefp 200

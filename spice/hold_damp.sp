@@ -13,6 +13,6 @@ xswp  outp  dp    hd hdb vdd vss                               sw_tg
 xswn  outn  dn    hd hdb vdd vss                               sw_tg
 
 * capacitors, bottom plates on vcm
-xcp   dp    vcm   cap_cmim w=25.82u l=25.82u
-xcn   dn    vcm   cap_cmim w=25.82u l=25.82u
+xcp   dp    vcm   cap_cmim w=18.26u l=18.26u
+xcn   dn    vcm   cap_cmim w=18.26u l=18.26u
 .ends hold_damp
