@@ -643,3 +643,30 @@ def test_kick_size_and_phase_two_move():
 def test_kick_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         kick_post.figures(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Reference feed
+# ----------------------------------------------------------------------------
+
+def test_every_reference_is_10_ua_with_100_mohm_to_ground():
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    seen = 0
+    for deck in decks:
+        lines = [line.split() for line in deck.read_text().splitlines()]
+        biases = [fields[1] for fields in lines if len(fields) > 2 and fields[-1] == "bias_casc"
+                  and fields[0].lower().startswith("x")]
+        for node in biases:
+            # through a current probe of 0 V, if the deck has one
+            probes = [f for f in lines if len(f) == 4 and f[0].lower().startswith("v") and f[3] == "0"
+                      and node in f[1:3]]
+            if probes:
+                node = probes[0][1] if probes[0][2] == node else probes[0][2]
+            sources = [f for f in lines if len(f) >= 4 and f[0].lower().startswith("i") and f[2] == node]
+            shunts = [f for f in lines if len(f) >= 4 and f[0].lower().startswith("r") and node in f[1:3]]
+            assert len(sources) == 1 and "10u" in " ".join(sources[0][3:]), f"{deck.name}: {node} source"
+            assert len(shunts) == 1, f"{deck.name}: {node} shunt"
+            other = shunts[0][2] if shunts[0][1] == node else shunts[0][1]
+            assert other in ("0", "vss") and shunts[0][3].lower() == "100meg", f"{deck.name}: {node} shunt"
+            seen += 1
+    assert seen >= 5

@@ -74,10 +74,12 @@ def testmode(folder: Path) -> None:
     settle = 1.0 - np.exp(-np.maximum(time - 1.0e-6, 0.0) / 1e-6)
     pins = np.where(time > 6.2e-6, 0.2, 0.0)
     zero = np.zeros(len(time))
+    test1 = np.where(step > 0, phase1, 0.0)
+    test2 = np.where(step > 0, phase2, HIGH)
     for index in (1, 2, 3):
         outputs = [(0.2 + 0.002 * n) * settle for n in (1, 2, 3)]
         columns = [phase1, phase2, phase1, phase2, step, test, pins + 0.001 * index,
-                   zero + 0.4, zero, zero, zero, *outputs]
+                   zero + 0.4, zero, zero, zero, *outputs, test1, test2]
         write(folder / "testmode" / "tt" / f"int{index}" / "cycle.txt", time, columns)
 
 
