@@ -11,8 +11,9 @@
 # Top-plate tracks on TopMetal2 enter every row from the west and so cross
 # the west half's plates on their way east. The two halves' quadrants are
 # therefore not mirror images: wherever one half's integrating capacitor
-# lies, the other half has a branch capacitor, so that no virtual-ground
-# track crosses or runs beside the other virtual ground's plates or tracks.
+# lies, the other half has a branch capacitor, so that outside the band no
+# virtual-ground track crosses or runs beside the other virtual ground's
+# plates or tracks.
 # Bottom plates are routed on Metal3 under the Metal5 plates, which shield
 # them from the top plates.
 #
