@@ -12,7 +12,8 @@
 xswp  outp  dp    hd hdb vdd vss                               sw_tg
 xswn  outn  dn    hd hdb vdd vss                               sw_tg
 
-* capacitors, bottom plates on vcm
+* capacitors, bottom plates on vcm; 0.5 pF keeps integrator 2 at 57.6 deg
+* in hold at ff, 1.32 V, -20 C (1 pF gave 66.8 deg with twice the kick)
 xcp   dp    vcm   cap_cmim w=18.26u l=18.26u
 xcn   dn    vcm   cap_cmim w=18.26u l=18.26u
 .ends hold_damp
