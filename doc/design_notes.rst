@@ -182,6 +182,29 @@ the corner named.
    0.3 degrees.
 
 
+1.11 Integrator 2 short of phase margin in the hold
+   Cause: in the hold every switch is open, so the amplifiers lose the
+   phase lead of the branch switches' resistance. The loop bench's hold
+   case without damping gave integrator 2 49.1 degrees at tt.
+
+   Fix: hold_damp puts 0.5 pF to vcm through a transmission gate on each
+   output, closed only while clkgen holds the phases (hd). The worst hold
+   margin is 57.8 degrees at ff, 1.32 V, -20 C and 61.8 degrees at tt
+   (loop bench, schematic hold_damp with the extracted integrator 1, runs
+   of the branch that added it). 1 pF gave 66.8 degrees but kicks each
+   output twice as hard when the hold starts. The held outputs' settling
+   within 100 ns of the stop at 0.5 pF is not yet measured.
+
+1.12 Bias servo rang against open amplifiers
+   Cause: with the three amplifiers left open as its load, the bias servo
+   showed 13.8 degrees, because the PMOS cascodes' Miller capacitance into
+   floating outputs gave vbpc a resonant load near 1.8 MHz. That load is
+   not the circuit's.
+
+   Fix: the bias bench loads the servo with each amplifier closed as an
+   integrator in its integrating phase. It then has 108 degrees at every
+   corner with 22 to 25 dB of loop gain (bias bench, schematic).
+
 2 Benches
 ---------
 
@@ -612,3 +635,32 @@ was found by the kit's KLayout DRC or by LVS in a scratch run.
    integrator 1's script that no count can see, the feedthrough's bottom
    plates joined to the wrong halves of V3, and integ1_charge_transfer
    catches it at every corner.
+
+3.15 Mirrored halves coupled the virtual grounds
+   Cause: with the p and n quadrants as mirror images and every TopMetal2
+   track entering from the west, the n tracks crossed the p half's plates
+   in every row and ran 2.1 um beside the p integrating capacitor's
+   tracks, which gave 83 fF from xp to xn in integ1_top.
+
+   Fix: each half has its own quadrant order, with the integrating
+   capacitors in separate rows and a source-termination row between them.
+   Each integrating row faces a branch row whose other half faces the
+   other integrating capacitor, and the band keeps xn's tracks above its
+   centre and xp's below. Extracted xp to xn is 15.3 fF. The feedthrough's
+   unit and rectangle of each half now sit on opposite sides of the
+   centre, at distances in the inverse ratio of their areas.
+
+3.16 Via spur against a passing track
+   Cause: a TopMetal2 spur from an outer band track onto its rectangle came
+   within 0.4 um of another net's track passing the same column (TM2.b),
+   and a first spur that did not cover its via left a 1.9 um stub (TM2.a).
+
+   Fix: the band tracks are ordered so that no track passes a rectangle
+   that needs a spur, and each spur covers its via.
+
+3.17 Unequal virtual-ground bus lines
+   Cause: with the n integrating capacitor reaching row -8, its Metal5 bus
+   line grew 44 um longer than the p one, and xp had 12 fF more to vss.
+
+   Fix: both integrating capacitors' bus lines run down to the lowest of
+   their tracks, which brings the difference to 7 fF.

@@ -53,6 +53,18 @@ The ports of the IP are given in the following table.
 
 ## 2 Results
 
+The current sources have not been through a whole run of `.ci/run` since
+commit c80be5b, whose figures the table below gives. Since then the test
+capacitor runs on clkgen's registered test phases, each output has a
+damping load in the hold, integrator 1 is redrawn (extracted xp to xn
+15.3 fF, from 83.2 fF; integ1 57,651 um^2 from `signoff run
+signoff/integ1.toml --only drc,lvs`), every bench reads its outputs 3 ns
+before the integrator's own early phase falls, and new project rows gate
+the hold-state, booster and bias-servo loops, the model's three tones and
+the reset test on the synthesized netlist. Single-bench runs of the new
+rows are in design notes 1.10 to 1.12 and 3.15; `booster_ratio` is
+missed (0.43 to 0.50 against 1.5) and stands in `signoff/pending`.
+
 The rows of the specification and of this project are given in the
 following table with their worst corner. Unless the table says otherwise,
 every figure comes from one whole run of `.ci/run` in a clean clone of
