@@ -61,7 +61,7 @@ XMTE xe vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 m=1
 XMIE vbn vcmi xe xe sg13_lv_pmos w=10.5u l=0.5u ng=1 m=1
 XMCE vbn gcas ye vss sg13_lv_nmos w=3u l=1u ng=1 m=1
 XMSE ye vbn vss vss sg13_lv_nmos w=3u l=2u ng=1 m=1
-XRD vdd hd vss rppd w=0.5u l=192u m=1 b=0
+XRD vdd hd vss rppd w=0.5u l=205u m=1 b=0
 XMIRD vci vci hd hd sg13_lv_pmos w=10.5u l=0.5u ng=1 m=1
 XMND vci iref vss vss sg13_lv_nmos w=6u l=2u ng=2 m=1
 XMPF pf vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 m=1

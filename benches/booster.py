@@ -33,6 +33,8 @@ def subcircuit(text: str, name: str) -> str:
 def split(body: str, name: str, prefix: str, index: int, strict: bool = True) -> str:
     """A copy of subcircuit body named name, each cascode gate apart from its booster.
 
+    The cascode is found by its gate and its fold node on either diffusion,
+    since an extracted device may name source and drain either way round.
     The cascode's gate goes to a new node, gcX_g, and Tian's probe joins it
     to the booster's output gcX. Every extracted capacitance stays on the
     booster's side. The probe of this copy is live when bsel is index.
@@ -43,7 +45,7 @@ def split(body: str, name: str, prefix: str, index: int, strict: bool = True) ->
     for side, half in SIDES.items():
         gate, fold = f"{prefix}gc{half}", f"{prefix}fold{half}"
         hits = [number for number, line in enumerate(lines)
-                if (m := DEVICE.match(line)) and m[3] == gate and m[4] == fold]
+                if (m := DEVICE.match(line)) and m[3] == gate and fold in (m[2], m[4])]
         if len(hits) != 1:
             if strict:
                 raise measure.MeasureError(f"{name}: {len(hits)} cascodes with gate {gate} over {fold}")

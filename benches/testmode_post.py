@@ -36,6 +36,7 @@ VECTORS = {
     "out3":   "v(outp)-v(outn)",
     "test1":  "v(xl.t1)",
     "test2":  "v(xl.t2)",
+    "mux":    "v(mux_en)",
 }
 WAVEFORMS = "cycle.txt"
 
@@ -109,17 +110,29 @@ def held_direct(time, waves, read):
     return tuple(float(measure.sample(time, waves[f"out{n}"], at)[0]) for n in (1, 2, 3))
 
 
-def held_settling(time, waves, stop, read):
-    """Each integrator's largest distance from its level at the read, from SETTLED_BY after the stop.
+def routing_start(time, waves, stop, level):
+    """The first rise of mux_en after the stop, where the tester's routing begins."""
+    rises = measure.crossings(time, waves["mux"], level, rising=True)
+    rises = rises[rises > stop]
+    if len(rises) == 0:
+        raise measure.MeasureError("mux_en does not rise after the stop")
+    return float(rises[0])
 
-    Given in percent of that level.
+
+def held_settling(time, waves, stop, until):
+    """Each integrator's largest distance from its held level, from SETTLED_BY after the stop.
+
+    The window ends at until, where mux_en rises: the switches of the
+    multiplexer then kick every output, routed or not, which is the
+    routing's own transient and not the hold's settling. The held level is
+    the output at until. Given in percent of that level.
     """
-    inside = (time >= stop + SETTLED_BY) & (time <= read)
+    inside = (time >= stop + SETTLED_BY) & (time <= until)
     if not np.any(inside):
-        raise measure.MeasureError("no point between the settling instant and the read")
+        raise measure.MeasureError("no point between the settling instant and the routing")
     result = {}
     for index in (1, 2, 3):
-        final = float(measure.sample(time, waves[f"out{index}"], np.array([read]))[0])
+        final = float(measure.sample(time, waves[f"out{index}"], np.array([until]))[0])
         if abs(final) < 1e-3:
             raise measure.MeasureError(f"integrator {index} holds {1e3 * final:.3g} mV, no level to settle to")
         distance = np.abs(waves[f"out{index}"][inside] - final).max()
@@ -194,7 +207,8 @@ def run_figures(folder, selected, params):
         "pulses_after_stop": cycle["pulses_after_stop"],
         "vg_error": vg_error,
         "vg_ratio": {index: abs(vg_error[index]) / bounds[index] for index in vg_error},
-        "settle_pct": held_settling(time, waves, cycle["stop"], cycle["read"]),
+        "settle_pct": held_settling(time, waves, cycle["stop"],
+                                    routing_start(time, waves, cycle["stop"], level)),
         "cpu_s": cpu_seconds(folder),
     }
 
@@ -220,12 +234,10 @@ def bench_figures(runs, simulated_us):
         result[f"vg_err_int{index}_mv"] = 1e3 * max(abs(run["vg_error"][index]) for run in runs)
     result["vg_err_max_ratio"] = max(ratio for run in runs for ratio in run["vg_ratio"].values())
 
-    # The routed integrator shares its charge with the tester's load when
-    # mux_en rises, so each integrator's settling comes from the two runs
-    # that leave it unrouted.
+    # The settling window ends before mux_en rises, so every run judges all
+    # three held outputs.
     for index in (1, 2, 3):
-        result[f"held_settle_int{index}_pct"] = max(run["settle_pct"][index] for run in runs
-                                                    if run["selected"] != index)
+        result[f"held_settle_int{index}_pct"] = max(run["settle_pct"][index] for run in runs)
     result["held_settle_max_pct"] = max(result[f"held_settle_int{index}_pct"] for index in (1, 2, 3))
 
     result["speed_s_per_us"] = sum(run["cpu_s"] for run in runs) / (len(runs) * simulated_us)

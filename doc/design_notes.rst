@@ -205,6 +205,18 @@ the corner named.
    integrator in its integrating phase. It then has 108 degrees at every
    corner with 22 to 25 dB of loop gain (bias bench, schematic).
 
+1.13 Top-plate switch over 5 kohm at ff_hot with a 10 uA reference
+   Cause: once every bench fed iref from a 10 uA source with 100 Mohm to
+   vss, instead of 10 uA beside 1 Mohm from vdd (about 0.7 uA more), RD
+   carried less current and dropped less, so vcmi rose from 0.747 to
+   0.771 V at ff_hot and sw_n read 5.46 kohm at vcmi + 0.1 V against
+   5 kohm (switch_ron_n in the CI run on 6f0a987).
+
+   Fix: RD goes from 0.5/192 to 0.5/205, which gives back its drop, 0.23 to
+   0.28 V of tail headroom, at 10 uA. vcmi is 0.758 V at ff_hot and sw_n
+   reads 4.76 kohm there, 3.67 kohm at tt and 3.26 kohm at ss_cold (ron
+   bench, schematic bias_casc, 2026-12-24).
+
 2 Benches
 ---------
 
@@ -497,6 +509,28 @@ the corner named.
    3 ns before that integrator's own early phase falls, and the response
    bench prints the gain in the middle of the following phase 2 as well.
 
+2.20 Held settling read across the multiplexer's kick
+   Cause: the test-mode bench judged each held output from 100 ns after
+   the stop up to the read, 2 us later, and printed 8.25 % for integrator
+   1 at tt. The outputs had settled to within 0.02 mV by 50 ns; what the
+   window took in was the kick that the multiplexer's switches give every
+   output, routed or not, when mux_en rises some 250 ns after the stop
+   (2.4 mV on an unrouted integrator, gone within 200 ns).
+
+   Fix: the window ends where mux_en rises, and the held level is the one
+   there; the deck saves mux_en for it.
+
+2.21 Two benches that gave no value in CI
+   Cause: in the CI run on 6f0a987 the model bench stopped on an unknown
+   subcircuit, since its cell list lacked sg13g2_buf_1 once the idle
+   controls reached the ladder through the kit's buffers, and the booster
+   bench found no cascode in the redrawn integrator 1, whose extraction
+   names the fold node as the cascode's drain rather than its source.
+
+   Fix: the model bench lists the buffer, and the booster bench finds a
+   cascode by its gate and its fold node on either diffusion, with a unit
+   test of a swapped device.
+
 3 Layout
 --------
 
@@ -664,3 +698,31 @@ was found by the kit's KLayout DRC or by LVS in a scratch run.
 
    Fix: both integrating capacitors' bus lines run down to the lowest of
    their tracks, which brings the difference to 7 fF.
+
+3.18 Virtual-ground tracks over moving bottom plates
+   Cause: after the redraw of note 3.15 the settle bench read 0.063 to
+   0.072 % against 0.05 % at tt, ss_cold and ff_hot (CI run on 6f0a987).
+   Integrator 1's output moved by +0.12 to +0.135 mV in every hold phase,
+   whatever the step, so the move came with the input and not with the
+   settling; with its schematic the same bench read 0.0006 %. In the
+   turned rows of that array each integrating capacitor's TopMetal2 tracks
+   crossed the other half's input, coupling and test rows, which gave xp
+   0.50 fF to bin_p and 0.51 fF to b21_p, and xn the same to bin_n and
+   b21_n. Those bottom plates move by the input and by V2 as the hold
+   starts, and the two halves' charges add in the difference. In scratch
+   runs at tt, making every pair of xp and xn couplings equal left
+   0.070 %, and removing the 13 couplings between the virtual grounds and
+   the branches' bottom plates gave 0.0027 %.
+
+   Fix: capbank1's rows are given whole. A row that holds an integrating
+   capacitor holds only that half's integrating units and test units,
+   whose plates rest on vcmi and vcm in normal operation, so no
+   virtual-ground track crosses a moving plate. Each branch capacitor has
+   a row of its own with the p half west and the n half east, and the
+   integrating rows lie next to those rows, so that they face both
+   halves' bottom plates alike. Extracted: xp to bin_n and bin_p 0.686 and
+   0.678 fF, xn to b21_n and b21_p 0.686 and 0.678 fF; xp and xn to vss
+   61.7 fF each (72.0 and 65.0 before); xp to xn 13.9 fF (15.3). The
+   settle bench reads 0.0087 % at tt (residual -0.012 to -0.016 mV in
+   each hold phase). DRC and LVS are clean (signoff run integ1.toml
+   --only drc,lvs).

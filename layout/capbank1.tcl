@@ -2,18 +2,21 @@
 # capbank1.tcl  -  common-centroid capacitor array of integrator 1
 # ============================================================================
 # Units sit on a 10 um grid, columns c = -6..-1, 1..6 and rows k = -9..9,
-# with one ring of dummies on c = +-6 and k = +-9. The p units fill the
-# upper-left quadrant and, turned through half a turn, the lower-right one;
-# the n units fill the upper-right quadrant and the lower-left one the same
-# way, so each capacitor of either half has its centroid at the array's
-# centre.
+# with one ring of dummies on c = +-6 and k = +-9. The rows above the band
+# are given below; every unit has a partner of the same capacitor and half
+# at (-c, -k), half a turn about the array's centre, so each capacitor of
+# either half has its centroid at the centre.
 #
-# Top-plate tracks on TopMetal2 enter every row from the west and so cross
-# the west half's plates on their way east. The two halves' quadrants are
-# therefore not mirror images: wherever one half's integrating capacitor
-# lies, the other half has a branch capacitor, so that outside the band no
-# virtual-ground track crosses or runs beside the other virtual ground's
-# plates or tracks.
+# Top-plate tracks on TopMetal2 enter every row from the west, so a track
+# runs over every unit west of its net's eastmost piece, and in the turned
+# row over every unit east of its westmost piece. A virtual-ground track
+# over a moving bottom plate takes charge into the virtual ground while the
+# integrator holds (design notes, section 3), so a row that holds an
+# integrating capacitor holds only that half's integrating units and test
+# units, whose plates rest on vcmi and vcm in normal operation. Each branch
+# capacitor has a row of its own, p half west and n half east, so that an
+# integrating row next to it faces both halves' bottom plates alike, and
+# the charges of the two halves cancel.
 # Bottom plates are routed on Metal3 under the Metal5 plates, which shield
 # them from the top plates.
 #
@@ -25,32 +28,24 @@ set here [file dirname [file normalize [info script]]]
 set pitch 10.0
 set caps {ci1 cin ct1 c21 cf1 ctest}
 
-# Quadrant rows, west to east: upper-left (p, c = -5..-1) and upper-right
-# (n, c = 1..5). A name ending in ^ is a unit joined on both plates to its
-# neighbour toward the band, one ending in v to its neighbour away from it.
+# Rows k = 2..8, west to east over c = -5..-1 and 1..5. A name ending in ^
+# is a unit joined on both plates to its neighbour toward the band, one
+# ending in v to its neighbour away from it; a joined unit has no track.
 #
-# The p half's integrating capacitor lies next to the band and the n half's
-# at the top, with the source termination's row between them. Each row of
-# one half's integrating capacitor faces, across the centre, a row of a
-# branch capacitor whose other half faces the other integrating capacitor,
-# so that xn and xp couple alike to every branch's top plate.
-set quadrant_p {
-    2 {ci1    ci1   ci1   ci1   ci1}
-    3 {ci1    ci1   ci1   ci1   ci1}
-    4 {ci1    ci1   ci1   ci1   ci1}
-    5 {ct1    ct1   ct1   ct1   ci1^}
-    6 {c21    c21   c21   c21   c21}
-    7 {cin    cin   cin   cin   cin}
-    8 {ctest  ctest ctest ctest ctest}
-}
-set quadrant_n {
-    2 {ctest  ctest ctest ctest ctest}
-    3 {cin    cin   cin   cin   cin}
-    4 {c21    c21   c21   c21   c21}
-    5 {ci1v   ct1   ct1   ct1   ct1}
-    6 {ci1    ci1   ci1   ci1   ci1}
-    7 {ci1    ci1   ci1   ci1   ci1}
-    8 {ci1    ci1   ci1   ci1   ci1}
+# Row 2 faces the band's tracks: its west part lies along the p half's
+# virtual-ground track there, and its east part, turned, along the n
+# half's. Row 3 holds the termination, its test units joined to rows 2 and
+# 4 so that the row needs two tracks; rows 2 and 4 put three integrating
+# units over each half's termination. Rows 5 and 7 are whole integrating
+# rows of the two halves, each between branch rows that hold both halves.
+set upper_rows {
+    2 {ci1_p   ci1_p   ci1_p   ctest_p ctest_p   ctest_p  ci1_p   ci1_p   ci1_p   ctest_p}
+    3 {ct1_p   ct1_p   ct1_p   ct1_p   ctest_p^  ctest_nv ct1_n   ct1_n   ct1_n   ct1_n}
+    4 {ctest_n ci1_n   ci1_n   ci1_n   ctest_n   ctest_n  ctest_n ci1_n   ci1_n   ci1_n}
+    5 {ci1_n   ci1_n   ci1_n   ci1_n   ci1_n     ci1_n    ci1_n   ci1_n   ci1_n   ci1_n}
+    6 {cin_p   cin_p   cin_p   cin_p   cin_p     cin_n    cin_n   cin_n   cin_n   cin_n}
+    7 {ci1_p   ci1_p   ci1_p   ci1_p   ci1_p     ci1_p    ci1_p   ci1_p   ci1_p   ci1_p}
+    8 {c21_p   c21_p   c21_p   c21_p   c21_p     c21_n    c21_n   c21_n   c21_n   c21_n}
 }
 
 # Band k = -1..1: each piece of the p half, its column or centre x and its
@@ -151,16 +146,14 @@ proc place {cap half c k cell hw hh {join ""} {x ""}} {
     lappend ::devices [list $cap $half $c $k $cell $hw $hh $join $x]
 }
 
-foreach {half table} {p quadrant_p n quadrant_n} {
-    set columns [expr {$half eq "p" ? {-5 -4 -3 -2 -1} : {1 2 3 4 5}}]
-    foreach {k row} [set $table] {
-        foreach cap $row c $columns {
-            set step [expr {[string match *^ $cap] ? -1 : ([string match *v $cap] ? 1 : 0)}]
-            set cap [string trimright $cap ^v]
-            foreach {cc kk} [list $c $k [expr {-$c}] [expr {-$k}]] {
-                set join [expr {$step ? [list $cc [expr {$kk + $step * ($kk > 0 ? 1 : -1)}]] : ""}]
-                place $cap $half $cc $kk $unit_cell $half_unit $half_unit $join
-            }
+foreach {k row} $upper_rows {
+    if {[llength $row] != 10} { error "row $k has [llength $row] units, not 10" }
+    foreach name $row c {-5 -4 -3 -2 -1 1 2 3 4 5} {
+        set step [expr {[string match *^ $name] ? -1 : ([string match *v $name] ? 1 : 0)}]
+        lassign [split [string trimright $name ^v] _] cap half
+        foreach {cc kk} [list $c $k [expr {-$c}] [expr {-$k}]] {
+            set join [expr {$step ? [list $cc [expr {$kk + $step * ($kk > 0 ? 1 : -1)}]] : ""}]
+            place $cap $half $cc $kk $unit_cell $half_unit $half_unit $join
         }
     }
 }
@@ -349,7 +342,7 @@ proc top_drop {x y0 dy hh} {
     via_tm2 $x $yv
 }
 
-# routing rows: the band (k = 0) and every quadrant row; in a row the nets
+# routing rows: the band (k = 0) and every other row; in a row the nets
 # in the order of their westmost piece, in the band in its own orders
 foreach k {-8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8} {
     set y0 [expr {$pitch * $k}]
@@ -408,9 +401,9 @@ foreach k {-8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8} {
 # Numbered in the order of the subcircuit line: ci1_pt ci1_pb ci1_nt ...
 # Each bus line runs from its lowest track up to the top edge, since every
 # micron of a virtual-ground or output line slows integrator 1. The four
-# virtual-ground lines all reach the lowest of their tracks, because the n
-# half's integrating capacitor reaches further down than the p half's and
-# the two virtual grounds must see the same capacitance to vss.
+# virtual-ground lines all reach the lowest of their tracks, because the
+# two halves' integrating capacitors lie in different rows and the two
+# virtual grounds must see the same capacitance to vss.
 
 set vg_low [tcl::mathfunc::min {*}[concat {*}[lmap net {ci1_p ci1_n} {dict get $reach_top $net}]]]
 set index 1

@@ -298,6 +298,7 @@ def _test_cycle(pulses_with_step, runs_on=False, step=0.5e-9):
         "vg1": 1e-3 * ramp + kick, "vg2": 2e-3 * ramp + kick, "vg3": -1e-3 * ramp - kick,
         "out1": np.full_like(time, 0.21), "out2": np.full_like(time, 0.22), "out3": np.full_like(time, 0.23),
         "test1": phase1.copy(), "test2": phase2.copy(),
+        "mux": np.where(time > 17e-6, 1.2, 0.0),
     }
     assert list(waves) == list(testmode_post.VECTORS)
     return time, waves
@@ -369,15 +370,24 @@ def test_testmode_reads_outputs_directly():
 def test_held_settling_known_answer():
     # integrator 1 decays to 0.2 V with 20 ns, so it is 0.2 exp(-5) high at
     # 100 ns; integrator 2 rings once at 150 ns; integrator 3 never moves
+    # until the routing, whose kick after 18 us is left out
     time, waves = _test_cycle(64)
-    stop, read = 16e-6, 18e-6
+    stop, until = 16e-6, 18e-6
     after = np.clip(time - stop, 0.0, None)
     waves["out1"] = 0.2 * (1.0 + np.exp(-after / 20e-9))
     waves["out2"] = np.where(np.abs(time - stop - 150e-9) < 1e-9, 0.2 * 1.003, 0.2)
-    settled = testmode_post.held_settling(time, waves, stop, read)
+    waves["out3"] = np.where(time > until + 5e-9, 0.15, 0.2)
+    settled = testmode_post.held_settling(time, waves, stop, until)
     assert settled[1] == pytest.approx(100.0 * np.exp(-5.0), rel=1e-3)
     assert settled[2] == pytest.approx(0.3, rel=1e-6)
     assert settled[3] == 0.0
+
+
+def test_routing_start_is_the_first_mux_rise_after_the_stop():
+    time, waves = _test_cycle(64)
+    assert testmode_post.routing_start(time, waves, 16e-6, 0.6) == pytest.approx(17e-6, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        testmode_post.routing_start(time, waves, 17.5e-6, 0.6)
 
 
 def test_held_settling_needs_a_level():
@@ -451,19 +461,18 @@ def test_bench_figures_pick_worst_in_both_orders():
         assert figures["speed_s_per_us"] == pytest.approx(600.0 / 60.0)
 
 
-def test_bench_figures_held_settling_from_unrouted_runs():
-    # each run's routed integrator is the worst in it, and is left out
+def test_bench_figures_held_settling_worst_of_every_run():
     runs = [
-        _run(1, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 5.0, 2: 0.02, 3: 0.01}),
-        _run(2, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 0.04, 2: 5.0, 3: 0.03}),
-        _run(3, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 0.06, 2: 0.05, 3: 5.0}),
+        _run(1, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 0.07, 2: 0.02, 3: 0.01}),
+        _run(2, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 0.04, 2: 0.01, 3: 0.03}),
+        _run(3, 0.2, 0.2, {1: 0.0, 2: 0.0, 3: 0.0}, {1: 0.0, 2: 0.0, 3: 0.0}, settle={1: 0.06, 2: 0.05, 3: 0.02}),
     ]
     for order in (runs, runs[::-1]):
         figures = testmode_post.bench_figures(order, 20.0)
-        assert figures["held_settle_int1_pct"] == pytest.approx(0.06)
+        assert figures["held_settle_int1_pct"] == pytest.approx(0.07)
         assert figures["held_settle_int2_pct"] == pytest.approx(0.05)
         assert figures["held_settle_int3_pct"] == pytest.approx(0.03)
-        assert figures["held_settle_max_pct"] == pytest.approx(0.06)
+        assert figures["held_settle_max_pct"] == pytest.approx(0.07)
 
 
 def test_bench_figures_need_each_integrator_once():

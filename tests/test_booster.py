@@ -50,6 +50,13 @@ def test_split_of_the_flat_integrator():
     assert "vbkp xota_gcp_g xota_gcp dc 0 ac {bsel == 1 && bside == 1 && brun == 1 ? 1 : 0}" in copy
 
 
+def test_split_finds_a_cascode_with_its_diffusions_swapped():
+    # an extracted device may give the fold node as its drain
+    swapped = OTA.replace("XMNCN outn gcn foldn", "XMNCN foldn gcn outn")
+    copy = booster.split(swapped, "ota_fc_boost2", "", 2)
+    assert "XMNCN foldn gcn_g outn vss sg13_lv_nmos w=4.5e-05 l=1u ng=15" in copy.splitlines()
+
+
 def test_split_needs_each_cascode():
     with pytest.raises(measure.MeasureError):
         booster.split(OTA.replace("XMNCP outp gcp foldp", "XMNCP outp gcp foldn"), "copy", "", 2)

@@ -163,8 +163,8 @@ N 1060 105 1060 150 {}
 N 1060 150 1060 195 {}
 C {devices/lab_wire.sym} 1060 150 0 0 {name=l31 lab=ye}
 N 1060 255 1060 320 {}
-C {sg13g2_pr/rppd.sym} 1320 -225 0 0 {name=RD w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {rppd 0.5/192: 0.23 V to
+C {sg13g2_pr/rppd.sym} 1320 -225 0 0 {name=RD w=0.5u l=205u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rppd 0.5/205: 0.23 V to
 0.28 V of tail headroom} 1335 -265 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -75 0 0 {name=MIRD l=0.5u w=10.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {input replica

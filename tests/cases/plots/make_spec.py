@@ -61,7 +61,8 @@ def thd(folder: Path) -> None:
 
 
 # ----------------------------------------------------------------------------
-# Test mode: 20 transfers, the stop at 5.9375 us, test low at 9.5 us
+# Test mode: 20 transfers, the stop at 5.9375 us, mux_en high from 6.1 us, test
+# low at 9.5 us
 # ----------------------------------------------------------------------------
 
 def testmode(folder: Path) -> None:
@@ -76,10 +77,11 @@ def testmode(folder: Path) -> None:
     zero = np.zeros(len(time))
     test1 = np.where(step > 0, phase1, 0.0)
     test2 = np.where(step > 0, phase2, HIGH)
+    mux = np.where((time > 6.1e-6) & (time < 9.5e-6), HIGH, 0.0)
     for index in (1, 2, 3):
         outputs = [(0.2 + 0.002 * n) * settle for n in (1, 2, 3)]
         columns = [phase1, phase2, phase1, phase2, step, test, pins + 0.001 * index,
-                   zero + 0.4, zero, zero, zero, *outputs, test1, test2]
+                   zero + 0.4, zero, zero, zero, *outputs, test1, test2, mux]
         write(folder / "testmode" / "tt" / f"int{index}" / "cycle.txt", time, columns)
 
 
