@@ -49,11 +49,14 @@ def deck_text(title: str, select: tuple[int, int], swap: bool = False) -> str:
     lines += [f'.include "{path}"' for path in includes]
     lines += [f".param sel0={select[0]} sel1={select[1]}", ""]
     lines += ["* reltol 1e-3 halves the run time; held levels are judged to 3 %.",
-              "* rshunt gives every node 1 Tohm to ground. Without it the cycle of integrator 2",
-              "* stopped on a timestep too small as mux_en rose at ff, 1.32 V and -20 C, where the",
-              "* stacked and held nodes have almost no leakage; 1 Tohm droops a held 1 pF by",
-              "* 0.002 % in 22 us.",
-              ".options method=gear reltol=1e-3 rshunt=1e12 num_threads=1",
+              "* No node has a shunt. In the hold the nodes without a DC path by design are",
+              "* each integrator's virtual grounds and its branches' top and bottom plates,",
+              "* every switch being open; their charge is what the bench judges. The cycle of",
+              "* integrator 2 once stopped on a timestep too small as mux_en rose at ff, 1.32 V",
+              "* and -20 C, and a 1 Tohm shunt on every node let it through (design note",
+              "* 2.15). With the outputs damped in the hold (design note 1.11) the cycle runs",
+              "* through without it at that corner, and the node behind the stop was not found.",
+              ".options method=gear reltol=1e-3 num_threads=1",
               ".save " + " ".join(nodes),
               ".control"]
     if swap:

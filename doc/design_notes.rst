@@ -192,8 +192,11 @@ the corner named.
    margin is 57.8 degrees at ff, 1.32 V, -20 C and 61.8 degrees at tt
    (loop bench, schematic hold_damp with the extracted integrator 1, runs
    of the branch that added it). 1 pF gave 66.8 degrees but kicks each
-   output twice as hard when the hold starts. The held outputs' settling
-   within 100 ns of the stop at 0.5 pF is not yet measured.
+   output twice as hard when the hold starts. From 100 ns after the stop
+   every held output stays within 0.0006 % of its level at tt and within
+   0.0005 % at ff, 1.32 V, -20 C (testmode bench, figure
+   held_settle_max_pct, 2026-12-24, schematic hold_damp with the
+   extracted integrator 1).
 
 1.12 Bias servo rang against open amplifiers
    Cause: with the three amplifiers left open as its load, the bias servo
@@ -391,9 +394,14 @@ the corner named.
    without the fallback, and ss_bcs_cold reads 67.2 dB and 53.2 mV. The
    chokes become 1 nH wires for the 20 us transient, because at 1 TH or
    1 MH the L/dt term of the first femtosecond steps swamps the matrix.
-   The test-mode decks keep gear and set rshunt to 1 Tohm, which droops a
+   The test-mode decks kept gear and set rshunt to 1 Tohm, which droops a
    held 1 pF by 0.002 % over the cycle. The node left without a DC path
-   was not identified.
+   was not identified. Once the hold damping of note 1.11 was in, the
+   three cycles at ff, 1.32 V and -20 C ran through without any shunt
+   (testmode bench at that crossing, 2026-12-24, every row met, held
+   outputs within 0.0005 % from 100 ns after the stop), so the decks no
+   longer set rshunt; the nodes without a DC path by design, the virtual
+   grounds and the branch plates in the hold, are listed in the deck.
 
 2.16 Model agreement read on the switching kick
    Cause: the model bench first read the transistors' output at the end of
