@@ -64,7 +64,8 @@ The pins of the IP are given in the following table.
      - differential signal, common mode at vcm, 0.6 Vppd full scale
    * - outp, outn
      - output
-     - differential output, valid at the end of phase 1
+     - differential output, valid from 3 ns before the early phase 1
+       falls through phase 2
    * - vcm
      - input
      - reference at vdd/2
@@ -108,7 +109,7 @@ The runs that give the figures are listed in the following table.
      - Command and date
    * - CI ladder
      - ``signoff run signoff/ladder.toml`` in the CI run of ``.ci/run`` on
-       commit c80be5b, 2026-12-24
+       commit ecc47e6, 2026-12-24
    * - CI integ1
      - ``signoff run signoff/integ1.toml`` in the same CI run
    * - synth
@@ -127,13 +128,13 @@ merged into one device.
      - whole filter, or its three integrators in the loop testbench, on
        transistors with integrator 1 extracted, and ota_fc,
        cmfb_sc, sw_tg and sw_n extracted in integrators 2 and 3;
-       bias_casc, clkgen, testmux, capbank2 and capbank3 from their
-       schematics
+       bias_casc, clkgen, testmux, hold_damp, capbank2 and capbank3 from
+       their schematics
    * - block, extracted
      - block testbench of the extracted ota_fc, cmfb_sc, sw_tg or sw_n,
        with bias_casc from its schematic
    * - schematic
-     - block testbench of clkgen or testmux from its schematic
+     - block testbench of clkgen, testmux or bias_casc from its schematic
    * - integ1_top, extracted
      - extracted integ1_top alone, clocked by clkgen and biased by
        bias_casc
@@ -149,7 +150,10 @@ The figures of the filter are given in the following table. The gain
 error is the gain at 100 kHz less the gain of the ideal LDI response at
 the same frequency, and the attenuation is the gain at 100 kHz less the
 gain at 600 kHz in the same run. The output offset is the mean and the
-mean plus and minus 3 sigma of 20 fixed mismatch seeds at tt.
+mean plus and minus 3 sigma of 20 fixed mismatch seeds at tt. Each output
+is read 3 ns before its integrator's early phase falls, ahead of the kick
+that the switches give as they open; the output is valid from there
+through the following phase 2, in whose middle the gain is read as well.
 
 .. list-table::
    :header-rows: 1
@@ -187,41 +191,41 @@ mean plus and minus 3 sigma of 20 fixed mismatch seeds at tt.
      - model
      - synth
    * - gain at 100 kHz
-     - -6.028
-     - -5.986
-     - -5.966
+     - -6.052
+     - -6.051
+     - -6.050
      -
      - dB
      - filter, extracted
      - CI ladder
    * - gain error at 100 kHz
-     - +0.013
-     - +0.055
-     - +0.075
+     - -0.0109
+     - -0.0097
+     - -0.0091
      - -0.15 to 0.15
      - dB
      - filter, extracted
      - CI ladder
    * - attenuation at 600 kHz
-     - 34.32
-     - 34.35
      - 34.36
+     - 34.37
+     - 34.37
      - at least 32 at tt
      - dB
      - filter, extracted
      - CI ladder
    * - THD, 50 kHz at 0.6 Vppd
-     - -81.6
-     - -81.6
-     - -77.4
+     - -84.5
+     - -83.2
+     - -77.9
      - at most -55
      - dBc
      - filter, extracted
      - CI ladder
    * - supply power, two tones
-     - 0.628
-     - 0.769
-     - 0.915
+     - 0.590
+     - 0.713
+     - 0.838
      - at most 1.2 at tt
      - mW
      - filter, extracted
@@ -235,57 +239,89 @@ mean plus and minus 3 sigma of 20 fixed mismatch seeds at tt.
      - filter, extracted
      - CI ladder
    * - output offset, mean and 3 sigma
-     - -6.4
-     - +0.4
-     - +7.2
+     - -6.7
+     - -0.05
+     - +6.6
      - -25 to 25
      - mV
      - filter, extracted
      - CI ladder
    * - OTA phase margin, phase 1
-     - 76.3
-     - 78.6
-     - 78.6
+     - 77.5
+     - 79.9
+     - 79.9
      - at least 55
      - deg
      - filter, extracted
      - CI ladder
    * - OTA phase margin, phase 2
-     - 74.9
-     - 81.6
-     - 81.6
+     - 76.0
+     - 82.5
+     - 82.5
      - at least 55
      - deg
      - filter, extracted
      - CI ladder
    * - common-mode phase margin
+     - 92.3
+     - 92.4
      - 94.1
-     - 96.1
-     - 97.2
      - at least 55
      - deg
      - filter, extracted
      - CI ladder
+   * - OTA phase margin, every phase low (hold)
+     - 58.4
+     - 61.8
+     - 66.1
+     - at least 55
+     - deg
+     - filter, extracted
+     - CI ladder
+   * - cascode booster phase margin, main loop closed
+     - 63.5
+     - 64.1
+     - 64.1
+     - at least 55
+     - deg
+     - filter, extracted
+     - CI ladder
+   * - booster unity gain over the main crossover (missed, section 6)
+     - 0.431
+     - 0.494
+     - 0.498
+     - at least 1.5
+     -
+     - filter, extracted
+     - CI ladder
+   * - bias servo phase margin
+     - 108.2
+     - 108.4
+     - 108.8
+     - at least 55
+     - deg
+     - schematic
+     - CI ladder
    * - integrator loop crossover, integrating phase
-     - 22.5
-     - 22.5
-     - 28.8
+     - 26.2
+     - 26.7
+     - 34.2
      - at least 13
      - MHz
      - filter, extracted
      - CI ladder
    * - integrator settling over its step
-     - 0.0028
-     - 0.0028
-     - 0.0079
+     - 0.0025
+     - 0.0087
+     - 0.0163
      - at most 0.05
      - %
      - filter, extracted
      - CI ladder
    * - sampling branch settling, full swing
-     - 0.0001
-     - 0.0021
-     - 0.0024
+     - 0.0003
+     - 0.0003
+     - 0.0005
      - at most 0.1
      - %
      - filter, extracted
@@ -298,7 +334,7 @@ two points.
 .. figure:: img/response_tt.png
 
    Gain at tt against the ideal LDI response, filter with integrator 1
-   extracted, CI ladder run on commit c80be5b (``make datasheet``).
+   extracted, CI ladder run on commit ecc47e6 (``make datasheet``).
 
 The output spectrum of the THD run at tt is shown in the following figure.
 It is the spectrum of 160 samples at the ends of phase 1, which hold two
@@ -307,7 +343,7 @@ periods of the 50 kHz tone.
 .. figure:: img/thd_tt.png
 
    Output spectrum at tt, filter with integrator 1 extracted, CI ladder run
-   on commit c80be5b (``make datasheet``).
+   on commit ecc47e6 (``make datasheet``).
 
 3.3 Amplifier, switches and clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -330,17 +366,17 @@ stack there. The transmission gate is swept over vcm plus and minus
      - Source
      - Run
    * - OTA DC gain at the range ends
-     - 67.2
-     - 68.5
-     - 69.2
+     - 67.6
+     - 69.0
+     - 69.8
      - at least 60
      - dB
      - block, extracted
      - CI ladder
    * - OTA saturation margin at the range ends
-     - 52.9
-     - 55.5
-     - 55.5
+     - 55.1
+     - 58.1
+     - 58.1
      - at least 50
      - mV
      - block, extracted
@@ -348,7 +384,7 @@ stack there. The transmission gate is swept over vcm plus and minus
    * - input tail, source to drain
      - 0.231
      - 0.237
-     - 0.264
+     - 0.258
      - at least 0.15
      - V
      - block, extracted
@@ -362,9 +398,9 @@ stack there. The transmission gate is swept over vcm plus and minus
      - block, extracted
      - CI ladder
    * - node movement in 20 us from the operating point
-     - 0.00001
-     - 0.00001
-     - 0.00003
+     - 0
+     - 0
+     - 0
      - at most 1
      - mV
      - block, extracted
@@ -378,9 +414,9 @@ stack there. The transmission gate is swept over vcm plus and minus
      - block, extracted
      - CI ladder
    * - top-plate switch on-resistance
-     - 3.10
-     - 3.37
-     - 4.37
+     - 3.26
+     - 3.67
+     - 4.76
      - at most 5
      - kohm
      - block, extracted
@@ -403,8 +439,8 @@ stack there. The transmission gate is swept over vcm plus and minus
      - CI ladder
    * - phase edge, 10 to 90 %, 0.6 pF
      - 0.31
-     - 0.37
-     - 0.54
+     - 0.38
+     - 0.55
      - at most 1
      - ns
      - schematic
@@ -412,7 +448,7 @@ stack there. The transmission gate is swept over vcm plus and minus
    * - shortest phase
      - 115.4
      - 116.7
-     - 117.0
+     - 117.1
      - at least 105
      - ns
      - schematic
@@ -465,49 +501,49 @@ level by a tenth of its allowance.
      - Source
      - Run
    * - held level, integrator 1
-     - 201.54
-     - 201.65
-     - 201.68
+     - 201.53
+     - 201.67
+     - 201.74
      - 201.83 ± 6.06
      - mV
      - filter, extracted
      - CI ladder
    * - held level, integrator 2
-     - 203.55
-     - 203.66
-     - 203.68
+     - 203.53
+     - 203.65
+     - 203.70
      - 203.82 ± 6.11
      - mV
      - filter, extracted
      - CI ladder
    * - held level, integrator 3
-     - 201.41
-     - 201.52
-     - 201.55
+     - 201.39
+     - 201.53
+     - 201.58
      - 201.85 ± 6.06
      - mV
      - filter, extracted
      - CI ladder
    * - held level error over the allowance, integrator 1
-     - 0.023
-     - 0.027
-     - 0.045
+     - 0.013
+     - 0.024
+     - 0.048
      - at most 1
      -
      - filter, extracted
      - CI ladder
    * - held level error over the allowance, integrator 2
-     - 0.026
-     - 0.030
-     - 0.047
+     - 0.022
+     - 0.031
+     - 0.050
      - at most 1
      -
      - filter, extracted
      - CI ladder
    * - held level error over the allowance, integrator 3
-     - 0.046
+     - 0.042
      - 0.051
-     - 0.070
+     - 0.073
      - at most 1
      -
      - filter, extracted
@@ -529,9 +565,9 @@ level by a tenth of its allowance.
      - filter, extracted
      - CI ladder
    * - virtual-ground error at the hold over its bound
+     - 0.109
      - 0.116
-     - 0.122
-     - 0.132
+     - 0.126
      - at most 1
      -
      - filter, extracted
@@ -556,9 +592,9 @@ turn and compared with the ratio table, and the worst branch is given.
      - Source
      - Run
    * - charge transfer against the table, worst branch
-     - 0.033
-     - 0.034
-     - 0.055
+     - 0.169
+     - 0.170
+     - 0.179
      - at most 0.5
      - %
      - integ1_top, extracted
@@ -611,17 +647,25 @@ alone explain the output offset within the spread of a sigma taken from
      - Source
      - Run
    * - model gain at 100 kHz less the transistors' gain
-     - -0.0051
-     - -0.0045
-     - -0.0037
+     - +0.0009
+     - +0.0047
+     - +0.0047
      - -0.1 to 0.1
      - dB
      - model against filter, extracted
      - CI ladder
+   * - model against the transistors at 100, 190 and 600 kHz
+     - +0.0047
+     - +0.0047
+     - +0.0318
+     - -0.05 to 0.05
+     - dB
+     - filter, extracted
+     - CI ladder
    * - in-band output noise (estimate)
-     - 68.0
-     - 75.2
-     - 83.6
+     - 69.9
+     - 79.3
+     - 90.6
      - at most 120
      - uVrms
      - model
@@ -635,15 +679,15 @@ alone explain the output offset within the spread of a sigma taken from
      - model
      - CI ladder
    * - amplifier input offset, sigma over 20 mismatch seeds
-     - 1.047
-     - 1.062
+     - 1.051
      - 1.064
+     - 1.065
      - none
      - mV
      - ota_fc in unity feedback, extracted
      - CI ladder
    * - output offset sigma from the amplifiers' offsets (estimate)
-     - 2.56
+     - 2.57
      - 2.60
      - 2.61
      - none
@@ -679,11 +723,11 @@ process corner, and the flow times its own slow and fast corners with a
      - 0
      - OpenROAD flow, sg13g2_stdcell
    * - worst setup slack
-     - 197.6 ns
+     - 197.3 ns
      - at least 0
      - OpenROAD flow
    * - worst hold slack
-     - 0.096 ns
+     - 0.090 ns
      - at least 0
      - OpenROAD flow
    * - derate applied
@@ -759,7 +803,7 @@ stop, and the lower panel the phases.
 .. figure:: img/testmode_tt.png
 
    Test cycles at tt, filter with integrator 1 extracted, CI ladder run on
-   commit c80be5b (``make datasheet``).
+   commit ecc47e6 (``make datasheet``).
 
 4.2 Two-pass read
 ~~~~~~~~~~~~~~~~~
@@ -833,7 +877,7 @@ areas from that run are given in the following table.
    * - capbank1
      - 30,392
    * - integ1, integ1_top
-     - 57,350
+     - 57,651
 
 .. figure:: img/integ1_top.png
 
@@ -845,24 +889,30 @@ drawn, so the area of the whole IP is not known.
 6 Misses
 --------
 
-Both CI runs end with the verdict PASS: every row of the specification and
-of this project is met at every corner with integrator 1 extracted.
+The CI integ1 run ends SIGNOFF PASS. The CI ladder run ends SIGNOFF OPEN:
+every row of the specification and of this project is met at every corner
+with integrator 1 extracted, except one project row.
+
+Each cascode booster crosses over at 32.5 to 38.7 MHz, 1.11 to 1.33 times
+integrator 1's main crossover but only 0.43 to 0.50 times integrator 2's,
+against the plan's 1.5. Three recorded attempts (more booster current, a
+shorter NMOS cascode, and both) raised the ratio to at most 1.01 while the
+booster's own phase margin fell to 50 degrees or less, since integrator
+2's crossover rises with the booster's speed (Design notes, note 1.14).
+The boosters themselves keep 63.5 degrees of margin, and integrator 2
+settles to 0.0020 % over its step at tt.
 
 One budget of the plan is missed where the ranges cross. The output stack
 keeps at least 50 mV above saturation at the ends of the output range at
 the three corners and at three of the five crossings, but at 1.08 V and
-85 C it keeps only 13.1 mV on the slow process and 12.3 mV on the fast
-one. At 1.08 V each side of the stack has 0.36 V at the range end, and at
-85 C the sink and its cascode need 0.33 V of it, so no split of the bias
-leaves 50 mV on both. Three recorded attempts did not close it (Design
-notes, note 1.10), and the amplifier still has 61.5 dB of gain at the
-range ends there, over its 60 dB budget (Crossings of the ranges,
-section 1).
-
-One read point is not yet checked. The response bench reads the output at
-the end-of-phase edge, which the model bench found to add about 0.06 dB
-through the switches' kick, so the passband figures of section 3.2 may
-carry that bias.
+85 C it kept only 15.4 mV on the slow process and 14.9 mV on the fast
+one (amplifier bench at those crossings, commit 6bf20a1). At 1.08 V each
+side of the stack has 0.36 V at the range end, and at 85 C the sink and
+its cascode need 0.33 V of it, so no split of the bias leaves 50 mV on
+both. Three recorded attempts did not close it (Design notes, note 1.10),
+and the amplifier still has 62.3 dB of gain at the range ends there, over
+its 60 dB budget. The whole set of crossings has not been run on the
+current tree.
 
 Integrators 2 and 3, the bias generator, the clock generator, the test
 multiplexer and the sequencer are not drawn.

@@ -220,6 +220,39 @@ the corner named.
    reads 4.76 kohm there, 3.67 kohm at tt and 3.26 kohm at ss_cold (ron
    bench, schematic bias_casc, 2026-12-24).
 
+1.14 Boosters slower than integrator 2's loop
+   Cause: the booster row asks each cascode booster to cross over at 1.5
+   times its amplifier's main crossover. In the CI run on ecc47e6 the
+   boosters cross over at 32.5 to 38.7 MHz (booster bench, Tian probe at
+   each cascode gate, main loop closed), which is 1.11 to 1.33 times
+   integrator 1's main crossover but 0.43 to 0.50 times integrator 2's
+   (66 to 90 MHz), whose small capacitors give it the highest feedback
+   factor. Each booster's gm of about 38 uS drives the 0.21 pF gate of a
+   45/1 NMOS cascode.
+   Attempts, each a scratch run of ``signoff sim signoff/ladder.toml
+   booster --corner ss_cold`` on 2026-12-24, with ota_fc's schematic in
+   integrators 2 and 3 and the same devices resized in integrator 1's
+   extracted netlist; figures for integrator 2, the worst:
+   (0) as drawn, schematic ota_fc: booster 46 MHz, main crossover 88 MHz,
+   ratio 0.52, booster margin 61 degrees;
+   (1) every booster device four times as wide, four times the current:
+   booster 151 MHz, main 149 MHz, ratio 1.01, margin -19 degrees
+   (integrator 1: 118 MHz and 10 degrees);
+   (2) the NMOS cascode at L = 0.5 um, which halves its gate: booster
+   71 MHz, main 109 MHz, ratio 0.65, margin 50 degrees;
+   (3) both, with twice the booster current: booster 130 MHz, main
+   152 MHz, ratio 0.85, margin 23 degrees.
+   Integrator 2's measured crossover rises with the booster's speed, since
+   the booster also lifts the fold node's pole that pulls the main loop's
+   gain down near 90 MHz, and the booster's own margin falls below 55
+   degrees as its crossover nears that pole, long before the ratio
+   reaches 1.5. With this booster (a single-stage differential pair with
+   a mirror load on each cascode gate) the row is out of reach; meeting it
+   would need a compensated booster or a different split of the
+   amplifier's poles, which the drawn ota_fc does not have. The row stays
+   open, missed at 0.431 (ss_cold), with the drawn sizes kept, since every
+   attempt broke the booster's margin, which the booster_pm row guards.
+
 2 Benches
 ---------
 

@@ -333,11 +333,14 @@ test or run that covers each point.
        ``held_settle_int3_pct``
    * - 2
      - Shunts only on the nodes with no DC path by design
-     - the shunt list in the testmode cycle deck and design note on the
-       node that lacked a DC path
+     - testmode cycle at ff 1.32 V -20 C run without a shunt; the deck
+       lists the nodes with no DC path and sets none (design note 2.15);
+       the node behind the old stop was not found
    * - 2
      - Booster loops
-     - booster bench, rows ``booster_pm`` and ``booster_ratio``
+     - booster bench, rows ``booster_pm`` and ``booster_ratio``;
+       ``booster_ratio`` missed, three recorded attempts in design note
+       1.14
    * - 2
      - Bias servo
      - bias bench, row ``bias_servo_pm``
@@ -412,4 +415,65 @@ test or run that covers each point.
      - design note 3.14
    * - 9
      - integ1_step at reltol 1e-3 against 1e-4, CI under 60 minutes
-     - README, section on run time
+     - README, section on run time; the CI run on ecc47e6 took 64.8
+       minutes, and ``.ci/run`` now gives the ladder all eight cores
+
+6 Findings of the first whole run of the repairs
+------------------------------------------------
+
+The first whole run of ``.ci/run`` on the repairs (commit 6f0a987) ended
+SIGNOFF FAIL for the ladder. Each failing row was traced with single-bench
+runs at one corner and repaired as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - integrator_settling read 0.063 to 0.072 % at every corner: in the
+       redrawn array each integrating capacitor's tracks crossed the other
+       half's input, coupling and test rows, so the inputs' bottom plates
+       moved charge into the virtual grounds while integrator 1 held.
+     - high
+     - capbank1's rows given whole: integrating rows hold one half's
+       integrating and test units only, each branch has a row with both
+       halves (design note 3.18).
+     - settle bench at every corner; scratch runs with the couplings
+       balanced and removed; DRC and LVS of integ1 and integ1_top.
+   * - 22
+     - switch_ron_n read 5.46 kohm at ff_hot once the reference lost the
+       0.7 uA that its 1 Mohm from vdd had added, since vcmi rose 24 mV.
+     - high
+     - RD of bias_casc from 0.5/192 to 0.5/205 (design note 1.13).
+     - ron bench at every corner.
+   * - 23
+     - The model bench's tone deck lacked the kit's buffer, and the
+       booster bench found no cascode in the extracted integrator 1, so
+       model_agreement, model_tones, booster_pm and booster_ratio gave no
+       value, and the planted integrator 3 phase slip could not be judged.
+     - high
+     - The model bench lists sg13g2_buf_1; the booster bench finds a
+       cascode by its gate and its fold node on either diffusion (design
+       note 2.21).
+     - model and booster benches at every corner;
+       ``tests/test_booster.py``; the fault ``integ3_phase_slip``.
+   * - 24
+     - The test-mode bench's held settling (8.25 % for integrator 1 at
+       tt) took in the multiplexer's kick as mux_en rose.
+     - medium
+     - The window ends where mux_en rises (design note 2.20).
+     - testmode bench, figures ``held_settle_int1_pct`` to
+       ``held_settle_int3_pct``; ``tests/test_benches.py``.
+   * - 25
+     - Four known-answer tests of the clkgen post script disagreed with
+       it, cause not found.
+     - low
+     - Cause found in the tests' synthetic clock, whose phase 2 ends
+       before the registering edge; the cases stay in as listed misses,
+       and the same checks on a clock ordered as clkgen's pass.
+     - ``tests/test_clkgen.py``; pending row ``clkgen_post_tests``.
