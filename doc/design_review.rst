@@ -415,8 +415,9 @@ test or run that covers each point.
      - design note 3.14
    * - 9
      - integ1_step at reltol 1e-3 against 1e-4, CI under 60 minutes
-     - README, section on run time; the CI run on ecc47e6 took 64.8
-       minutes, and ``.ci/run`` now gives the ladder all eight cores
+     - README, section on run time; the CI runs on ecc47e6 and fa7bfae
+       took 64.8 and 66.2 minutes, so the budget stands in the pending
+       list (``ci_time``)
 
 6 Findings of the first whole run of the repairs
 ------------------------------------------------

@@ -59,7 +59,8 @@ clean clone of commit ecc47e6 on 2026-12-24, unless a line says otherwise
 corners tt, ss_cold and ff_hot). integ1 ends SIGNOFF PASS. The ladder ends
 SIGNOFF OPEN: every row is met except `booster_ratio`, which stands in
 `signoff/pending` after three recorded attempts (design note 1.14). That
-run took 64.8 minutes, over the 60 minute budget (see below).
+run took 64.8 minutes, over the 60 minute budget (see below, and
+`signoff/pending`).
 
 In that run integrator 1 is its extracted layout, and ota_fc, cmfb_sc,
 sw_tg and sw_n are extracted in integrators 2 and 3 as well, capacitance
@@ -198,8 +199,15 @@ microsecond), thd (about 19 minutes a corner) and the model bench's three
 tones (10.5 minutes a corner). integ1_step runs at reltol 1e-3: at tt its
 worst branch read 0.0359 % against 0.0343 % at 1e-4 for 233 s of CPU
 against 436 s (on the array before its redraw), and 0.170 % on this
-array, 296 s. Commit fa7bfae gives the ladder all eight cores and integ1
-one, since integ1 left its two idle for most of the ladder's run.
+array, 296 s. A second whole run with the ladder on all eight cores and
+integ1 on one (commit fa7bfae, same figures to the last digit) took 66.2
+minutes: the ladder's spec took 49.9 minutes instead of 50.8, but its
+faults 15.0 instead of 13.0, and integ1 43.6 minutes, so `.ci/run` is back
+to six and two cores. The 60 minute budget is missed and stands in
+`signoff/pending`: after the ladder's spec the planted integrator 3 fault
+reruns the model bench, whose three-tone transient takes 10.5 minutes a
+corner, and the test mode's nine cycles take about 126 of the ladder's 367
+CPU-minutes.
 
 Every part of the specification that is not built yet, and every budget
 still missed, is listed in `signoff/pending`, which CI prints. Four planted
