@@ -68,62 +68,67 @@ only, with each transistor's fingers merged into one device
 (`layout/reduce.py`). bias_casc, clkgen, testmux, hold_damp and the
 capacitor arrays of integrators 2 and 3 are not drawn, so they are
 simulated from their schematics; signoff therefore labels every
-whole-filter figure "schematic". The ideal LDI response of the ratio table
+whole-filter figure "schematic". In the table's last column, "filter,
+extracted" is the whole filter or its integrators in a loop bench with
+integrator 1 extracted; "block, extracted" a block bench of the extracted
+ota_fc, sw_tg or sw_n with bias_casc from its schematic; "block,
+schematic" a block bench of clkgen or testmux from its schematic; "model" the error model on the simulated netlist's capacitors;
+RTL, gates and routed the sequencer's logic runs. The ideal LDI response of the ratio table
 has 0.100 dB of ripple to 200 kHz, -6.041 dB at 100 kHz and 34.32 dB at
 600 kHz (`python3 -m model.synth`).
 
-| row | figure | limit | worst (corner) | over the corners |
-|---|---|---|---|---|
-| function_typical | gain at 100 kHz less ideal LDI gain | -0.15 to 0.15 dB | -0.0097 dB (tt) | tt only |
-| passband_gain_100k | the same, every corner | -0.15 to 0.15 dB | -0.0109 dB (ss_cold) | -0.0109 to -0.0091 dB |
-| stopband_atten_600k | gain at 100 kHz less gain at 600 kHz | at least 32 dB | 34.37 dB (tt) | tt only |
-| thd_50k | THD, 0.6 Vppd at 50 kHz | at most -55 dBc | -77.9 dBc (ss_cold) | -84.5 to -77.9 dBc |
-| supply_power | mean supply power, two tones | at most 1.2 mW | 0.713 mW (tt) | tt only |
-| switch_settling | worst sampling branch, full swing | at most 0.1 % | 0.0005 % (ss_cold) | 0.0003 to 0.0005 % |
-| ota_pm_phase1 | differential phase margin, phase 1 | at least 55 deg | 77.5 deg (ss_cold) | 77.5 to 79.9 deg |
-| ota_pm_phase2 | differential phase margin, phase 2 | at least 55 deg | 76.0 deg (ss_cold) | 76.0 to 82.5 deg |
-| ota_pm_hold | differential phase margin, every phase low | at least 55 deg | 58.4 deg (ff_hot) | 58.4 to 66.1 deg |
-| cmfb_pm | common-mode phase margin | at least 55 deg | 92.3 deg (ff_hot) | 92.3 to 94.1 deg |
-| loop_crossover | integrator loop crossover, integrating phase | at least 13 MHz | 26.2 MHz (ff_hot) | 26.2 to 34.2 MHz |
-| booster_pm | cascode booster's own loop, main loop closed | at least 55 deg | 63.5 deg (ff_hot) | 63.5 to 64.1 deg |
-| booster_ratio | booster unity gain over main crossover | at least 1.5 | **0.431 (ss_cold), missed** | 0.431 to 0.498 |
-| bias_servo_pm | bias_casc servo loop | at least 55 deg | 108.2 deg (ss_cold) | 108.2 to 108.8 deg |
-| startup_time | bias, and output common mode within 20 mV of vcm | at most 5 us | 1.62 us (ss_cold) | 1.62 us |
-| output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -6.7 to +6.6 mV (tt) | tt only |
-| held_level_int1 | held level against the model's prediction, over its allowance | at most 1 | 0.048 (ss_cold) | 0.013 to 0.048 |
-| held_level_int2 | the same, integrator 2 | at most 1 | 0.050 (ss_cold) | 0.022 to 0.050 |
-| held_level_int3 | the same, integrator 3 | at most 1 | 0.073 (ss_cold) | 0.042 to 0.073 |
-| ota_gain_range | OTA gain at the output range ends | at least 60 dB | 67.6 dB (ss_cold) | 67.6 to 69.8 dB |
-| ota_sat_margin | least Vds less Vdsat at the range ends, clocked common mode | at least 50 mV | 55.1 mV (ss_cold) | 55.1 to 58.1 mV |
-| ota_op_fallbacks, ota_op_settled | operating points by fallback; move in 20 us | 0; at most 1 mV | 0; 0 mV | every corner |
-| tail_headroom | input tail source to drain | at least 0.15 V | 0.231 V (ss_cold) | 0.231 to 0.258 V |
-| integrator_settling | integrator output move in its hold phase over its step | at most 0.05 % | 0.0163 % (ff_hot) | 0.0025 to 0.0163 % |
-| switch_ron_tg | transmission gate, vcm plus and minus 0.18 V | at most 5 kohm | 4.04 kohm (ss_cold) | 0.89 to 4.04 kohm |
-| switch_ron_n | top-plate switch, 50 mV below to 100 mV above vcmi | at most 5 kohm | 4.76 kohm (ff_hot) | 3.26 to 4.76 kohm |
-| clock_nonoverlap | gap between the phases | at least 3 ns | 5.37 ns (ff_hot) | 5.37 to 6.47 ns |
-| clock_early_lead_min, _max | early phase lead | 1.5 to 4 ns | 2.26 ns (ff_hot), 2.63 ns (ss_cold) | 2.26 to 2.63 ns |
-| clock_edges | 10 to 90 % edge, 0.6 pF | at most 1 ns | 0.55 ns (ss_cold) | 0.31 to 0.55 ns |
-| clock_phase_width | shortest phase | at least 105 ns | 115.4 ns (ss_cold) | 115.4 to 117.1 ns |
-| clock_held, _last_period, _runts | pulses after hold, last period whole, runts | 0, 1, 0 | 0, 1, 0 | every corner |
-| clock_test_idle, _held, clock_hold_state | test phases and hd off their rails, as a fraction of vdd | at most 0.1 | 0.0082, 0.0061, 0.0022 (ff_hot) | every corner |
-| clock_test_follow | test-phase edges without their phase's edge | 0 | 0 | every corner |
-| clock_test_nonoverlap | gap between the test phases | at least 3 ns | 5.42 ns (ff_hot) | 5.42 to 6.56 ns |
-| testmux_routes, testmux_settle | wrong routes; 10 pF error at 2 us | 0; at most 0.1 % | 0; 0.034 % (ss_cold) | every corner |
-| test_transfers_min, _max | pulses of the test phase t1 with step_en high | exactly 64 | 64 | every corner |
-| test_phases_held | phase pulses after the stop | 0 | 0 | every corner |
-| test_vg_error | virtual-ground error at the hold over its bound | at most 1 | 0.126 (ss_cold) | 0.109 to 0.126 |
-| integ1_charge_transfer | worst branch charge per clock against the table, extracted integ1_top alone | at most 0.5 % | 0.179 % (ss_cold) | 0.169 to 0.179 % |
-| capbank1_ratio_geometry | drawn ratio against the table, extracted capbank1 | at most 0.1 % | 0.0002 % | geometry |
-| capbank1_feedthrough_geometry | drawn feedthrough ratio, extracted capbank1 | at most 0.5 % | 0.0015 % | geometry |
-| model_agreement | model gain at 100 kHz less the transistors' gain | -0.1 to 0.1 dB | +0.0047 dB (tt) | +0.0009 to +0.0047 dB |
-| model_tones | model against the transistors at 100, 190 and 600 kHz | -0.05 to 0.05 dB | +0.032 dB (ss_cold) | +0.005 to +0.032 dB |
-| inband_noise (stretch) | in-band output noise, an estimate from .noise and kT/C (model) | at most 120 uVrms | 90.6 uVrms (ff_hot) | 69.9 to 90.6 uVrms |
-| ripple_mismatch (stretch) | worst passband ripple over 40 capacitor-mismatch seeds (model) | at most 0.2 dB | 0.1010 dB | 0.1010 dB |
-| logic_bench, logic_reset | sequencer RTL against its reference model; outputs unknown after reset | 0; 0 | 0; 0 | RTL |
-| gates_bench, gates_reset | the same benches on the synthesized netlist | 0; 0 | 0; 0 | zero-delay gates |
-| flow_violations | routing violations, OpenROAD on sg13g2_stdcell | 0 | 0 | routed |
-| flow_setup_slack, flow_hold_slack | worst slack, slow and fast corners, 5 % derate | at least 0 ns | 197.27 ns, 0.090 ns | routed |
-| flow_derate | on-chip variation derate applied | at least 5 % | 5 % | routed |
+| row | figure | limit | worst (corner) | over the corners | source |
+|---|---|---|---|---|---|
+| function_typical | gain at 100 kHz less ideal LDI gain | -0.15 to 0.15 dB | -0.0097 dB (tt) | tt only | filter, extracted |
+| passband_gain_100k | the same, every corner | -0.15 to 0.15 dB | -0.0109 dB (ss_cold) | -0.0109 to -0.0091 dB | filter, extracted |
+| stopband_atten_600k | gain at 100 kHz less gain at 600 kHz | at least 32 dB | 34.37 dB (tt) | tt only | filter, extracted |
+| thd_50k | THD, 0.6 Vppd at 50 kHz | at most -55 dBc | -77.9 dBc (ss_cold) | -84.5 to -77.9 dBc | filter, extracted |
+| supply_power | mean supply power, two tones | at most 1.2 mW | 0.713 mW (tt) | tt only | filter, extracted |
+| switch_settling | worst sampling branch, full swing | at most 0.1 % | 0.0005 % (ss_cold) | 0.0003 to 0.0005 % | filter, extracted |
+| ota_pm_phase1 | differential phase margin, phase 1 | at least 55 deg | 77.5 deg (ss_cold) | 77.5 to 79.9 deg | filter, extracted |
+| ota_pm_phase2 | differential phase margin, phase 2 | at least 55 deg | 76.0 deg (ss_cold) | 76.0 to 82.5 deg | filter, extracted |
+| ota_pm_hold | differential phase margin, every phase low | at least 55 deg | 58.4 deg (ff_hot) | 58.4 to 66.1 deg | filter, extracted |
+| cmfb_pm | common-mode phase margin | at least 55 deg | 92.3 deg (ff_hot) | 92.3 to 94.1 deg | filter, extracted |
+| loop_crossover | integrator loop crossover, integrating phase | at least 13 MHz | 26.2 MHz (ff_hot) | 26.2 to 34.2 MHz | filter, extracted |
+| booster_pm | cascode booster's own loop, main loop closed | at least 55 deg | 63.5 deg (ff_hot) | 63.5 to 64.1 deg | filter, extracted |
+| booster_ratio | booster unity gain over main crossover | at least 1.5 | **0.431 (ss_cold), missed** | 0.431 to 0.498 | filter, extracted |
+| bias_servo_pm | bias_casc servo loop | at least 55 deg | 108.2 deg (ss_cold) | 108.2 to 108.8 deg | block, extracted |
+| startup_time | bias, and output common mode within 20 mV of vcm | at most 5 us | 1.62 us (ss_cold) | 1.62 us | filter, extracted |
+| output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -6.7 to +6.6 mV (tt) | tt only | filter, extracted |
+| held_level_int1 | held level against the model's prediction, over its allowance | at most 1 | 0.048 (ss_cold) | 0.013 to 0.048 | filter, extracted |
+| held_level_int2 | the same, integrator 2 | at most 1 | 0.050 (ss_cold) | 0.022 to 0.050 | filter, extracted |
+| held_level_int3 | the same, integrator 3 | at most 1 | 0.073 (ss_cold) | 0.042 to 0.073 | filter, extracted |
+| ota_gain_range | OTA gain at the output range ends | at least 60 dB | 67.6 dB (ss_cold) | 67.6 to 69.8 dB | block, extracted |
+| ota_sat_margin | least Vds less Vdsat at the range ends, clocked common mode | at least 50 mV | 55.1 mV (ss_cold) | 55.1 to 58.1 mV | block, extracted |
+| ota_op_fallbacks, ota_op_settled | operating points by fallback; move in 20 us | 0; at most 1 mV | 0; 0 mV | every corner | block, extracted |
+| tail_headroom | input tail source to drain | at least 0.15 V | 0.231 V (ss_cold) | 0.231 to 0.258 V | block, extracted |
+| integrator_settling | integrator output move in its hold phase over its step | at most 0.05 % | 0.0163 % (ff_hot) | 0.0025 to 0.0163 % | filter, extracted |
+| switch_ron_tg | transmission gate, vcm plus and minus 0.18 V | at most 5 kohm | 4.04 kohm (ss_cold) | 0.89 to 4.04 kohm | block, extracted |
+| switch_ron_n | top-plate switch, 50 mV below to 100 mV above vcmi | at most 5 kohm | 4.76 kohm (ff_hot) | 3.26 to 4.76 kohm | block, extracted |
+| clock_nonoverlap | gap between the phases | at least 3 ns | 5.37 ns (ff_hot) | 5.37 to 6.47 ns | block, schematic |
+| clock_early_lead_min, _max | early phase lead | 1.5 to 4 ns | 2.26 ns (ff_hot), 2.63 ns (ss_cold) | 2.26 to 2.63 ns | block, schematic |
+| clock_edges | 10 to 90 % edge, 0.6 pF | at most 1 ns | 0.55 ns (ss_cold) | 0.31 to 0.55 ns | block, schematic |
+| clock_phase_width | shortest phase | at least 105 ns | 115.4 ns (ss_cold) | 115.4 to 117.1 ns | block, schematic |
+| clock_held, _last_period, _runts | pulses after hold, last period whole, runts | 0, 1, 0 | 0, 1, 0 | every corner | block, schematic |
+| clock_test_idle, _held, clock_hold_state | test phases and hd off their rails, as a fraction of vdd | at most 0.1 | 0.0082, 0.0061, 0.0022 (ff_hot) | every corner | block, schematic |
+| clock_test_follow | test-phase edges without their phase's edge | 0 | 0 | every corner | block, schematic |
+| clock_test_nonoverlap | gap between the test phases | at least 3 ns | 5.42 ns (ff_hot) | 5.42 to 6.56 ns | block, schematic |
+| testmux_routes, testmux_settle | wrong routes; 10 pF error at 2 us | 0; at most 0.1 % | 0; 0.034 % (ss_cold) | every corner | block, schematic |
+| test_transfers_min, _max | pulses of the test phase t1 with step_en high | exactly 64 | 64 | every corner | filter, extracted |
+| test_phases_held | phase pulses after the stop | 0 | 0 | every corner | filter, extracted |
+| test_vg_error | virtual-ground error at the hold over its bound | at most 1 | 0.126 (ss_cold) | 0.109 to 0.126 | filter, extracted |
+| integ1_charge_transfer | worst branch charge per clock against the table, extracted integ1_top alone | at most 0.5 % | 0.179 % (ss_cold) | 0.169 to 0.179 % | integ1_top, extracted |
+| capbank1_ratio_geometry | drawn ratio against the table, extracted capbank1 | at most 0.1 % | 0.0002 % | geometry | geometry |
+| capbank1_feedthrough_geometry | drawn feedthrough ratio, extracted capbank1 | at most 0.5 % | 0.0015 % | geometry | geometry |
+| model_agreement | model gain at 100 kHz less the transistors' gain | -0.1 to 0.1 dB | +0.0047 dB (tt) | +0.0009 to +0.0047 dB | model against filter, extracted |
+| model_tones | model against the transistors at 100, 190 and 600 kHz | -0.05 to 0.05 dB | +0.032 dB (ss_cold) | +0.005 to +0.032 dB | model against filter, extracted |
+| inband_noise (stretch) | in-band output noise, an estimate from .noise and kT/C (model) | at most 120 uVrms | 90.6 uVrms (ff_hot) | 69.9 to 90.6 uVrms | model |
+| ripple_mismatch (stretch) | worst passband ripple over 40 capacitor-mismatch seeds (model) | at most 0.2 dB | 0.1010 dB | 0.1010 dB | model |
+| logic_bench, logic_reset | sequencer RTL against its reference model; outputs unknown after reset | 0; 0 | 0; 0 | RTL | RTL |
+| gates_bench, gates_reset | the same benches on the synthesized netlist | 0; 0 | 0; 0 | zero-delay gates | gates |
+| flow_violations | routing violations, OpenROAD on sg13g2_stdcell | 0 | 0 | routed | routed |
+| flow_setup_slack, flow_hold_slack | worst slack, slow and fast corners, 5 % derate | at least 0 ns | 197.27 ns, 0.090 ns | routed | routed |
+| flow_derate | on-chip variation derate applied | at least 5 % | 5 % | routed | routed |
 
 The outputs are valid from 3 ns before the early phase 1 falls, through
 phase 2: every clocked bench reads an output 3 ns before its integrator's
