@@ -187,14 +187,13 @@ def _edge_clock(lag=1e-9, step=0.25e-9):
         shifted = time - delay
         held = (shifted >= hold_on) & (shifted < hold_off)
         registered = (shifted >= step_on) & (shifted < step_off)
-        phase2 = _window(position, 128e-9, PERIOD - EDGE_LEAD + 4e-9)
         p1 = _window(position, 5e-9, 120e-9) & ~held
-        p2 = phase2 & ~held
+        p2 = _window(position, 128e-9, PERIOD - EDGE_LEAD + 4e-9) & ~held
         p1e = _window(position, 5e-9, 118e-9) & ~held
         p2e = _window(position, 128e-9, PERIOD - EDGE_LEAD + 2e-9) & ~held
         return p1, p2, p1e, p2e, registered, held
 
-    p1, p2, p1e, p2e, _, held = lines(0.0)
+    p1, p2, p1e, p2e, _, _ = lines(0.0)
     d1, d2, d1e, d2e, registered, late_held = lines(lag)
     hd = late_held & ~d2
     clock = ((time + EDGE_LEAD) % PERIOD) < PERIOD / 2
