@@ -230,7 +230,8 @@ through the following phase 2, in whose middle the gain is read as well.
      - mW
      - filter, extracted
      - CI ladder
-   * - start-up, bias within 5 % and output common mode within 20 mV
+   * - start-up from the end of a 2 us supply ramp, bias within 5 % and
+       output common mode within 20 mV
      - 1.62
      - 1.62
      - 1.62

@@ -478,3 +478,9 @@ runs at one corner and repaired as below.
        before the registering edge; the cases stay in as listed misses,
        and the same checks on a clock ordered as clkgen's pass.
      - ``tests/test_clkgen.py``; pending row ``clkgen_post_tests``.
+   * - 26
+     - The datasheet and README gave the start-up time with no supply
+       ramp, though the startup bench counts from a 2 us ramp's end.
+     - low
+     - Both name that ramp.
+     - startup bench, row ``startup_time``.

@@ -93,7 +93,7 @@ has 0.100 dB of ripple to 200 kHz, -6.041 dB at 100 kHz and 34.32 dB at
 | booster_pm | cascode booster's own loop, main loop closed | at least 55 deg | 63.5 deg (ff_hot) | 63.5 to 64.1 deg | filter, extracted |
 | booster_ratio | booster unity gain over main crossover | at least 1.5 | **0.431 (ss_cold), missed** | 0.431 to 0.498 | filter, extracted |
 | bias_servo_pm | bias_casc servo loop | at least 55 deg | 108.2 deg (ss_cold) | 108.2 to 108.8 deg | block, extracted |
-| startup_time | bias, and output common mode within 20 mV of vcm | at most 5 us | 1.62 us (ss_cold) | 1.62 us | filter, extracted |
+| startup_time | from the end of a 2 us supply ramp, bias and output common mode within 20 mV of vcm | at most 5 us | 1.62 us (ss_cold) | 1.62 us | filter, extracted |
 | output_offset | differential offset, mean and 3 sigma, 20 seeds | -25 to 25 mV | -6.7 to +6.6 mV (tt) | tt only | filter, extracted |
 | held_level_int1 | held level against the model's prediction, over its allowance | at most 1 | 0.048 (ss_cold) | 0.013 to 0.048 | filter, extracted |
 | held_level_int2 | the same, integrator 2 | at most 1 | 0.050 (ss_cold) | 0.022 to 0.050 | filter, extracted |
